@@ -1,0 +1,158 @@
+"""Noise contributors of the noise bench."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+TOP = 10
+
+# Always listed, whatever their rank, because the noise budget names them.
+NAMED = ("rsrc", "mp1", "mp2", "mn1", "mn2")
+
+# Levels of the hierarchy that add nothing to a device's short name.
+TRANSPARENT = {"xdut", "xcore", "xpsf", "xnsf"}
+
+# Blocks whose devices are also summed into one figure.
+BLOCKS = ("bias", "trim")
+
+LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+class NoiseError(Exception):
+    pass
+
+
+def read_totals(path: Path) -> dict[str, float]:
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NoiseError(f"{path} cannot be read ({error})") from None
+    totals = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise NoiseError(f"{path} line {number} is not 'name = value': {line.strip()[:80]}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise NoiseError(f"{path} line {number} is not numeric: {line.strip()[:80]}") from None
+        if not math.isfinite(value) or value < 0:
+            raise NoiseError(f"{path} line {number} holds {value}")
+        totals[match.group(1).lower()] = value
+    if "onoise_total" not in totals:
+        raise NoiseError(f"{path} holds no onoise_total")
+    return totals
+
+
+def device_path(name: str) -> list[str] | None:
+    """Instance path of a per-device total, or None for a single generator or an input-referred total."""
+    if not name.startswith("onoise_total") or name == "onoise_total":
+        return None
+    rest = name[len("onoise_total"):]
+
+    # MOS in a kit cell: onoise_total.m.<path>.<element>[.<generator>]
+    if rest.startswith("."):
+        parts = rest[1:].split(".")
+        kind, path = parts[0], parts[1:]
+        if len(path) < 2 or not path[-1].startswith(kind):
+            return None
+        return path[:-1]
+
+    # resistor: onoise_total_<element> or onoise_total_r.<path>.<element>, with _thermal and _1overf
+    if rest.startswith("_"):
+        element = rest[1:]
+        if element.endswith(("_thermal", "_1overf")):
+            return None
+        parts = element.split(".")
+        if len(parts) == 1:
+            return parts
+        path = parts[1:-1]
+
+        # kit resistors nest their body and heads one level down, as x0
+        if path and path[-1] == "x0":
+            path = path[:-1]
+        return path or parts[-1:]
+    return None
+
+
+def short_name(path: list[str]) -> str:
+    kept = [part for part in path if part not in TRANSPARENT] or path[-1:]
+    words = [part[1:] if part.startswith("x") and len(part) > 1 else part for part in kept]
+
+    # fold repeated elements of one device (xmp2_1 to xmp2_50) into that device
+    words[-1] = re.sub(r"_\d+$", "", words[-1])
+    return re.sub(r"[^a-z0-9_]", "_", "_".join(words))
+
+
+def contributors(totals: dict[str, float]) -> dict[str, float]:
+    """Integrated noise of each device, in V rms, its generators summed in power."""
+    power: dict[str, float] = {}
+    for name, value in totals.items():
+        path = device_path(name)
+        if path is None:
+            continue
+        device = short_name(path)
+        power[device] = power.get(device, 0.0) + value ** 2
+    return {device: math.sqrt(value) for device, value in power.items()}
+
+
+def main() -> int:
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("noise_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    folder = Path(folder)
+    print(f"noise_post: reading {folder / 'noise_totals.txt'}", file=sys.stderr)
+
+    try:
+        # check the solver, because KLU silently breaks .noise
+        log = folder / "run.log"
+        try:
+            if "Using SPARSE 1.3" not in log.read_text(errors="replace"):
+                raise NoiseError(f"{log} does not show the Sparse 1.3 solver")
+        except OSError as error:
+            raise NoiseError(f"{log} cannot be read ({error})") from None
+
+        # group generators by device
+        totals = read_totals(folder / "noise_totals.txt")
+        devices = contributors(totals)
+        total = totals["onoise_total"]
+        if not total > 0:
+            raise NoiseError(f"onoise_total is {total}")
+
+        # the devices must account for the whole output noise
+        summed = math.sqrt(sum(value ** 2 for value in devices.values()))
+        if abs(summed / total - 1) > 0.01:
+            raise NoiseError(f"devices sum to {summed:.4g} V, onoise_total is {total:.4g} V")
+        missing = [name for name in NAMED if name not in devices]
+        if not any(name.startswith("bias_") for name in devices):
+            missing.append("bias_*")
+        if missing:
+            raise NoiseError(f"no noise from {', '.join(missing)} "
+                             f"(devices: {' '.join(sorted(devices))})")
+    except NoiseError as error:
+        print(f"noise_post: {error}", file=sys.stderr)
+        return 1
+
+    # pick the largest and the named ones
+    ranked = sorted(devices, key=devices.get, reverse=True)
+    shown = ranked[:TOP] + [name for name in ranked[TOP:] if name in NAMED]
+    print(f"noise_post: {len(devices)} devices, {len(shown)} listed, "
+          f"{summed * 1e6:.2f} uVrms in all", file=sys.stderr)
+
+    for name in shown:
+        print(f"noise_{name}_uvrms = {devices[name] * 1e6:.3f}")
+    for block in BLOCKS:
+        members = [value for name, value in devices.items() if name.startswith(block + "_")]
+        if members:
+            block_total = math.sqrt(sum(value ** 2 for value in members))
+            print(f"noise_{block}_total_uvrms = {block_total * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

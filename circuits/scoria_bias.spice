@@ -1,0 +1,123 @@
+* scoria bias distribution
+
+.subckt scoria_bias iref vbp vbn vdd vss
+
+* Mirror devices are exact copies of the follower unit instances (NMOS
+* W = 8 um, L = 1 um, PMOS element W = 4 um, L = 1 um), so that each ratio is
+* a count of identical instances and holds over the corners. A longer mirror
+* input would not track the L = 1 um units, so the flicker of the inputs is
+* removed by the two RC filters (corner near 2 kHz) instead.
+
+* reference diode, one sink unit at iref
+xdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+
+* vbp branch, two sink units for 20 uA
+xbranch1 vbp_diode iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xbranch2 vbp_diode iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+
+* PMOS diode, five elements at 4 uA, so that two elements carry 8 uA
+xpdiode1 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xpdiode2 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xpdiode3 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xpdiode4 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xpdiode5 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* Each filter resistor is 20 strips of res_high_po_0p35 at L = 100 um
+* (100.5 kOhm each, 2.01 MOhm in all). Each filter capacitor is 22 MIM
+* squares of 30 um (1.82 pF each, 40.0 pF in all, 19800 um2 drawn), at the
+* generator's largest size. Each line's capacitor returns to the rail of its
+* own mirror sources, so that supply ripple does not reach V_GS.
+
+* vbn filter resistor
+xrn1 iref vbn_1 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn2 vbn_1 vbn_2 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn3 vbn_2 vbn_3 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn4 vbn_3 vbn_4 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn5 vbn_4 vbn_5 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn6 vbn_5 vbn_6 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn7 vbn_6 vbn_7 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn8 vbn_7 vbn_8 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn9 vbn_8 vbn_9 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn10 vbn_9 vbn_10 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn11 vbn_10 vbn_11 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn12 vbn_11 vbn_12 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn13 vbn_12 vbn_13 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn14 vbn_13 vbn_14 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn15 vbn_14 vbn_15 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn16 vbn_15 vbn_16 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn17 vbn_16 vbn_17 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn18 vbn_17 vbn_18 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn19 vbn_18 vbn_19 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn20 vbn_19 vbn vss sky130_fd_pr__res_high_po_0p35 l=100
+
+* vbn filter capacitor, bottom plate on vss
+xcn1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn5 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn6 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn7 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn8 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn9 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn10 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn11 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn12 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn13 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn14 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn15 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn16 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn17 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn18 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn19 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn20 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn21 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn22 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* vbp filter resistor
+xrp1 vbp_diode vbp_1 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp2 vbp_1 vbp_2 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp3 vbp_2 vbp_3 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp4 vbp_3 vbp_4 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp5 vbp_4 vbp_5 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp6 vbp_5 vbp_6 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp7 vbp_6 vbp_7 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp8 vbp_7 vbp_8 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp9 vbp_8 vbp_9 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp10 vbp_9 vbp_10 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp11 vbp_10 vbp_11 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp12 vbp_11 vbp_12 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp13 vbp_12 vbp_13 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp14 vbp_13 vbp_14 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp15 vbp_14 vbp_15 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp16 vbp_15 vbp_16 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp17 vbp_16 vbp_17 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp18 vbp_17 vbp_18 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp19 vbp_18 vbp_19 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp20 vbp_19 vbp vss sky130_fd_pr__res_high_po_0p35 l=100
+
+* vbp filter capacitor, bottom plate on vdd
+xcp1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp5 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp6 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp7 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp8 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp9 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp10 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp11 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp12 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp13 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp14 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp15 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp16 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp17 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp18 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp19 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp20 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp21 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp22 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.ends scoria_bias

@@ -1,0 +1,15 @@
+* scoria buffer
+
+.include scoria_core.spice
+.include scoria_bias.spice
+
+.subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 vdd vss
+
+xcore in out vbp vbn trim3 trim2 trim1 trim0 vdd vss scoria_core
+xbias iref vbp vbn vdd vss scoria_bias
+
+* wire load estimates on the bias lines
+cwire_vbp vbp vss 50f
+cwire_vbn vbn vss 50f
+
+.ends scoria_buffer

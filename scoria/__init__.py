@@ -1,0 +1,1 @@
+"""scoria-buffer measurement code."""
