@@ -4,7 +4,7 @@ CONFIG := signoff/scoria_buffer.toml
 PYTHON ?= python3
 TT_BENCHES := tran trim compare ac noise power op
 
-.PHONY: all results test pytest signoff blocks clean
+.PHONY: all results test pytest signoff blocks crossings balance plots clean
 
 all: results
 
@@ -28,9 +28,27 @@ signoff:
 		signoff run $$config; \
 	done
 
+# shortest benches at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_rc_low ff_hot_low_supply ff_hot_rc_high slow_n_fast_p fast_n_slow_p
+crossings:
+	@for corner in $(CROSSINGS); do \
+		for bench in tran trim op ac; do \
+			echo "== $$bench ($$corner)"; \
+			signoff sim benches/crossings/scoria_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
+	done
+
+# balance MIM on p at its nominal size and +-30%, outside CI
+balance:
+	bash benches/balance.sh
+
+# datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py
+
 # block characterisation decks, outside sign-off
 blocks:
-	bash benches/blocks/run_blocks.sh
+	$(PYTHON) benches/blocks/run_blocks.py
 
 clean:
 	rm -rf build spec

@@ -101,13 +101,16 @@ def quiescent(path: Path) -> float:
     return value
 
 
-def simulate(code: int, freq: float, folder: Path, includes: list[Path], seed: str) -> Run:
+def simulate(code: int, freq: float, folder: Path, includes: list[Path]) -> Run:
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("tran.txt", "op.txt"):
         (folder / stale).unlink(missing_ok=True)
 
-    # write deck, with the seed set before the netlist is parsed
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset rndseed={seed}\n")
+    # write deck
+    # The run keeps signoff's start-up file (SPICE_USERINIT_DIR, with the kit's
+    # HSPICE compatibility mode), so a .spiceinit of its own must not shadow it.
+    # The mismatch seed comes from the corner header's .option seed.
+    (folder / ".spiceinit").unlink(missing_ok=True)
     (folder / "deck.sp").write_text(deck(code, freq, includes))
 
     # run ngspice
@@ -135,11 +138,10 @@ def simulate(code: int, freq: float, folder: Path, includes: list[Path], seed: s
     return run
 
 
-def sweep(jobs: list[tuple[int, float]], work: Path, includes: list[Path], seed: str
-          ) -> list[Run]:
+def sweep(jobs: list[tuple[int, float]], work: Path, includes: list[Path]) -> list[Run]:
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(simulate, code, freq,
-                               work / f"code{code:02d}_{freq / 1e6:g}mhz", includes, seed)
+                               work / f"code{code:02d}_{freq / 1e6:g}mhz", includes)
                    for code, freq in jobs]
         try:
             return [future.result() for future in futures]
@@ -157,16 +159,14 @@ def main() -> int:
                     existing(Path(setting("SIGNOFF_NETLIST")), "cell netlist"),
                     existing(ROOT / "circuits" / "scoria_buffer.spice", "top level"),
                     existing(ROOT / "benches" / "environment.inc", "bench environment")]
-        seed = os.environ.get("SIGNOFF_SEED") or "1"
-        if not seed.isdigit():
-            raise BenchError(f"SIGNOFF_SEED '{seed}' is not a whole number")
+        seed = os.environ.get("SIGNOFF_SEED") or "none"
         print(f"trim: corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
               f"vdd {os.environ.get('SIGNOFF_VDD', '?')}, "
               f"temperature {os.environ.get('SIGNOFF_TEMP', '?')}, seed {seed}",
               file=sys.stderr, flush=True)
 
         # sweep codes at 10 MHz
-        codes = sweep([(code, TRIM_FREQ) for code in CODES], work, includes, seed)
+        codes = sweep([(code, TRIM_FREQ) for code in CODES], work, includes)
         thd_by_code = {run.code: run.thd_db for run in codes}
         trim_code = best_code(thd_by_code)
         best = codes[trim_code]
@@ -175,7 +175,7 @@ def main() -> int:
 
         # check flatness at the best code
         checks = {run.freq: run for run in
-                  sweep([(trim_code, freq) for freq in CHECK_FREQS], work, includes, seed)}
+                  sweep([(trim_code, freq) for freq in CHECK_FREQS], work, includes)}
     except (BenchError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,82 @@
+"""Datasheet plots from the last sign-off run."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+import matplotlib.ticker
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+RUN = Path("build/signoff/scoria_buffer/spec/trim")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+FREQUENCIES = (2, 10, 20, 50)
+RESULT = re.compile(r"^trim: code\s+(\d+) at (\d+) MHz: THD (\S+) dB on samp")
+
+
+def sweep(corner: str) -> dict[tuple[int, int], float]:
+    log = RUN / corner / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"plots: {log} is missing, run signoff first")
+    results = {}
+    for line in log.read_text().splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            results[int(match.group(1)), int(match.group(2))] = float(match.group(3))
+    best = re.search(r"^trim: best code (\d+)", log.read_text(), re.MULTILINE)
+    codes_seen = {code for code, freq in results if freq == 10}
+    if best is None or codes_seen != set(range(16)):
+        raise SystemExit(f"plots: {log} lacks part of the code sweep")
+    code = int(best.group(1))
+    if any((code, freq) not in results for freq in FREQUENCIES):
+        raise SystemExit(f"plots: {log} lacks a frequency at code {code}")
+    results["best"] = code
+    return results
+
+
+def main() -> int:
+    sweeps = {corner: sweep(corner) for corner in CORNERS}
+
+    # plot THD against trim code
+    print("plots: doc/thd_vs_code.png", file=sys.stderr)
+    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for corner, results in sweeps.items():
+        axis.plot(range(16), [results[code, 10] for code in range(16)],
+                  marker="o", markersize=3, label=corner)
+    axis.axhline(-48, color="black", linewidth=0.8, linestyle="--", label="limit")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("THD at 10 MHz on samp (dB)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, ncol=3)
+    fig.tight_layout()
+    fig.savefig("doc/thd_vs_code.png")
+
+    # plot THD against frequency at each corner's best code
+    print("plots: doc/thd_vs_frequency.png", file=sys.stderr)
+    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for corner, results in sweeps.items():
+        code = results["best"]
+        axis.plot(FREQUENCIES, [results[code, freq] for freq in FREQUENCIES],
+                  marker="o", markersize=3, label=f"{corner}, code {code}")
+    axis.set_xscale("log")
+    axis.xaxis.set_minor_locator(matplotlib.ticker.NullLocator())
+    axis.set_xticks(FREQUENCIES, [str(freq) for freq in FREQUENCIES])
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("THD on samp at the best code (dB)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig("doc/thd_vs_frequency.png")
+
+    # print the recorded sweeps for the datasheet
+    print("| Code | " + " | ".join(CORNERS) + " |")
+    print("|---" * (len(CORNERS) + 1) + "|")
+    for code in range(16):
+        print(f"| {code} | " + " | ".join(f"{sweeps[corner][code, 10]:.1f}" for corner in CORNERS) + " |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
