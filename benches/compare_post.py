@@ -1,12 +1,11 @@
 """THD of the buffer against the plain NMOS follower."""
 
-import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from scoria.post import run_post  # noqa: E402
 from scoria.thd import harmonics, read_wrdata  # noqa: E402
 
 FREQ = 10e6
@@ -43,29 +42,7 @@ def measure(path: Path) -> dict[str, float]:
 
 
 def main() -> int:
-    # locate the waveform
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("compare_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    path = Path(folder) / "compare.txt"
-    print(f"compare_post: measuring {path} at {FREQ:g} Hz over {PERIODS} periods",
-          file=sys.stderr)
-
-    # measure, and print nothing unless every figure is sound
-    try:
-        figures = measure(path)
-    except (ValueError, ZeroDivisionError) as error:
-        print(f"compare_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"compare_post: {name} is {value}", file=sys.stderr)
-            return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if name.endswith("_db") else f"{name} = {value:.3f}")
-    return 0
+    return run_post("compare_post", "compare.txt", measure)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """THD figures of the tran bench."""
 
 import argparse
-import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from scoria.post import run_post  # noqa: E402
 from scoria.thd import harmonics, read_wrdata  # noqa: E402
 
 
@@ -29,30 +28,8 @@ def main() -> int:
     parser.add_argument("--freq", type=float, default=10e6)
     parser.add_argument("--periods", type=int, default=8)
     args = parser.parse_args()
-
-    # locate the waveform
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post_tran: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    path = Path(folder) / "tran.txt"
-    print(f"post_tran: measuring {path} at {args.freq:g} Hz over {args.periods} periods",
-          file=sys.stderr)
-
-    # measure, and print nothing unless every figure is sound
-    try:
-        figures = measure(path, args.freq, args.periods)
-    except (ValueError, ZeroDivisionError) as error:
-        print(f"post_tran: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"post_tran: {name} is {value}", file=sys.stderr)
-            return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if name.endswith("_db") else f"{name} = {value:.5f}")
-    return 0
+    return run_post("post_tran", "tran.txt",
+                    lambda path: measure(path, args.freq, args.periods))
 
 
 if __name__ == "__main__":

@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from .post import print_figures
+
 NOMINAL_CODE = 8
 
 # A time point may sit this far from its grid point, in steps. ngspice prints
@@ -228,16 +230,9 @@ def main(argv: Sequence[str] | None = None) -> int:
         figures = {"thd_db": result.thd_db, "hd2_db": result.hd_db(2),
                    "hd3_db": result.hd_db(3), "fundamental_v": result.fundamental}
     except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
+        print(f"thd: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is {value}", file=sys.stderr)
-            return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, "thd")
 
 
 if __name__ == "__main__":
