@@ -58,7 +58,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | Folder | Contents |
 | --- | --- |
-| circuits/ | hand-written SPICE subcircuits, one block a file |
+| circuits/ | SPICE subcircuits, one block a file |
 | benches/ | ngspice decks and their post scripts, the trim sweep command, the crossings configuration |
 | scoria/ | measurement code (coherent-FFT THD) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

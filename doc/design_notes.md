@@ -29,3 +29,7 @@ The architecture balances I_P/C_P against I_N/C_N with a MIM on p. `make balance
 ## Planted well fault and the THD row
 
 The planted fault ties M_P1's n-well to its own source. The PMOS stage then has no body term, but THD at tt is -48.7 dB, just inside the specification's -48 dB, so that row does not catch it. The fault is aimed at the improvement row, which it drops from 10.4 dB to 4.7 dB against 8 dB.
+
+## Floor of the THD method
+
+This is a check, not a failure. A linear bench with the THD runs' source, timing and options (benches/linear_floor.sp, a 50 ohm resistor into an ideal 1 pF capacitor) reads -145.4 dB THD, far below the -90 dB that the method needs. doc/linear_floor.md records the run and the command that repeats it.
