@@ -19,6 +19,8 @@ def measure(path: Path, freq: float, periods: int) -> dict[str, float]:
         "thd_out_db": out.thd_db,
         "hd2_db": samp.hd_db(2),
         "hd3_db": samp.hd_db(3),
+        "hd2_in_phase": samp.hd2_in_phase,
+        "hd2_quadrature": samp.hd2_quadrature,
         "gain": samp.fundamental / source.fundamental,
     }
 

@@ -1,19 +1,19 @@
 * scoria bias distribution
 
-.subckt scoria_bias iref vbp vbn vdd vss
+.subckt scoria_bias iref vbp vbn vcas vdd vss
 
 * Mirror devices are exact copies of the follower unit instances (NMOS
-* W = 8 um, L = 1 um, PMOS element W = 4 um, L = 1 um), so that each ratio is
+* W = 16 um, L = 1 um, PMOS element W = 4 um, L = 1 um), so that each ratio is
 * a count of identical instances and holds over the corners. A longer mirror
 * input would not track the L = 1 um units, so the flicker of the inputs is
 * removed by the two RC filters (corner near 2 kHz) instead.
 
 * reference diode, one sink unit at iref
-xdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 
 * vbp branch, two sink units for 20 uA
-xbranch1 vbp_diode iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xbranch2 vbp_diode iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xbranch1 vbp_diode iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+xbranch2 vbp_diode iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 
 * PMOS diode, five elements at 4 uA, so that two elements carry 8 uA
 xpdiode1 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -21,6 +21,18 @@ xpdiode2 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=
 xpdiode3 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xpdiode4 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xpdiode5 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* vcas branch, one sink unit for 10 uA
+* The diode at 2.5 times the unit element's current density puts vcas about
+* V_Dsat + 0.1 V of the unit below the unit's own gate level, so the DAC's
+* cascode switches hold each unit source in saturation and track it over the
+* corners (a wide-swing cascode bias).
+xcas_sink vcas iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
+xcas_diode vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* vcas decoupling to vdd, for the gate charge that moves at a code change
+xccas1 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccas2 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Each filter resistor is 20 strips of res_high_po_0p35 at L = 100 um
 * (100.5 kOhm each, 2.01 MOhm in all). Each filter capacitor is 22 MIM

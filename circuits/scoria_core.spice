@@ -4,16 +4,11 @@
 .include scoria_nsf.spice
 .include scoria_trim_dac.spice
 
-.subckt scoria_core in out vbp vbn trim3 trim2 trim1 trim0 vdd vss
+.subckt scoria_core in out vbp vbn vcas trim3 trim2 trim1 trim0 vdd vss
 
 * followers and trim
 xpsf in p vbp vdd vss scoria_psf
 xnsf p out vbn vdd vss scoria_nsf
-xtrim p vbp trim3 trim2 trim1 trim0 vdd vss scoria_trim_dac
-
-* wire load estimates until the core is drawn
-cwire_in in vss 10f
-cwire_p p vss 20f
-cwire_out out vss 30f
+xtrim p vbp vcas trim3 trim2 trim1 trim0 vdd vss scoria_trim_dac
 
 .ends scoria_core

@@ -7,7 +7,7 @@
 * W = 90 um in 10 um fingers keeps p 0.35 V under vdd at the ss_cold crest
 xmp1 vss in p vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.7 nf=9 ad=14.5 as=14.5 pd=12.9 ps=12.9
 
-* source, 200 uA from 50 elements of 4/1 um at 4 uA, the bias diode's and the DAC's element
+* source, 160 uA from 40 elements of 4/1 um at 4 uA, the bias diode's and the DAC's element
 * Separate instances, because a 4 um finger inside one wide device takes the wide bin and about 8% more current.
 xmp2_1 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmp2_2 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
@@ -49,15 +49,5 @@ xmp2_37 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps
 xmp2_38 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmp2_39 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmp2_40 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmp2_41 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmp2_42 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmp2_43 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmp2_44 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmp2_45 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmp2_46 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmp2_47 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmp2_48 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmp2_49 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xmp2_50 p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 .ends scoria_psf

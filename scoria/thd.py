@@ -51,6 +51,28 @@ class Harmonics:
     def thd_db(self) -> float:
         return _ratio_db(np.sum(self.amplitude[2:] ** 2), self.amplitude[1] ** 2)
 
+    @property
+    def hd2_phasor(self) -> complex:
+        """HD2 relative to the square of the fundamental.
+
+        A static curve y = a1 x + a2 x^2 puts all of it in the real part, with the
+        sign of a2. A term in the derivative of x^2 puts it in the imaginary part.
+        """
+        if len(self.amplitude) < 3:
+            raise ValueError("harmonic 2 was not measured")
+        if not self.amplitude[1] > 0:
+            raise ValueError("the fundamental is zero")
+        angle = self.phase[2] - 2.0 * self.phase[1]
+        return complex(self.amplitude[2] / self.amplitude[1] * np.exp(1j * angle))
+
+    @property
+    def hd2_in_phase(self) -> float:
+        return self.hd2_phasor.real
+
+    @property
+    def hd2_quadrature(self) -> float:
+        return self.hd2_phasor.imag
+
 
 def _ratio_db(power: float, reference: float) -> float:
     if not reference > 0:

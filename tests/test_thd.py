@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scoria.thd import (WaveformError, best_code, fundamental, harmonics, hd2_db,
+from scoria.thd import (Harmonics, WaveformError, best_code, fundamental, harmonics, hd2_db,
                         hd3_db, main, read_wrdata, thd_db)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -88,6 +88,80 @@ def test_only_last_periods_measured():
     assert hd2_db(time, values, FREQ, 8) == pytest.approx(-50.0, abs=0.01)
 
 
+# HD2 split
+
+def split_tone(hd2, start=0.0, fundamental_phase=0.4, periods=11, per_period=256):
+    """A tone whose HD2 is the complex ratio hd2 to the square of its fundamental."""
+    count = periods * per_period + 1
+    time = start + np.arange(count) / (per_period * FREQ)
+    angle = 2 * np.pi * FREQ * time + fundamental_phase
+    values = (0.47 + AMPLITUDE * np.cos(angle)
+              + AMPLITUDE * abs(hd2) * np.cos(2 * angle + np.angle(hd2)))
+    return time, values
+
+
+SPLIT_SIZE = 10 ** (-50 / 20)
+
+
+@pytest.mark.parametrize("planted", [SPLIT_SIZE, -SPLIT_SIZE, 1j * SPLIT_SIZE,
+                                     -1j * SPLIT_SIZE])
+def test_planted_hd2_part_recovered(planted):
+    time, values = split_tone(planted)
+    phasor = harmonics(time, values, FREQ, 8).hd2_phasor
+    print(f"planted {planted:.3e}, measured {phasor:.3e}")
+    assert 20 * math.log10(abs(phasor)) == pytest.approx(-50.0, abs=0.5)
+    error = np.degrees(np.angle(phasor / planted))
+    assert abs(error) < 2.0
+
+
+def test_in_phase_and_quadrature_parts_signed():
+    time, values = split_tone(SPLIT_SIZE * np.exp(1j * np.radians(30)))
+    result = harmonics(time, values, FREQ, 8)
+    assert result.hd2_in_phase == pytest.approx(SPLIT_SIZE * math.cos(math.radians(30)),
+                                                rel=0.01)
+    assert result.hd2_quadrature == pytest.approx(SPLIT_SIZE * math.sin(math.radians(30)),
+                                                  rel=0.01)
+
+
+def test_split_of_a_static_curve():
+    time = np.arange(11 * 256 + 1) / (256 * FREQ)
+    drive = AMPLITUDE * np.sin(2 * np.pi * FREQ * time)
+    for curvature in (0.05, -0.05):
+        result = harmonics(time, drive + curvature * drive ** 2, FREQ, 8)
+        print(f"curvature {curvature}: in phase {result.hd2_in_phase:.3e}, "
+              f"quadrature {result.hd2_quadrature:.3e}")
+        assert result.hd2_in_phase == pytest.approx(curvature * AMPLITUDE / 2, rel=0.01)
+        assert abs(result.hd2_quadrature) < 1e-3 * abs(result.hd2_in_phase)
+
+    # an inverting stage keeps the sign, because it is referred to its own fundamental
+    result = harmonics(time, -drive + 0.05 * drive ** 2, FREQ, 8)
+    assert result.hd2_in_phase == pytest.approx(0.05 * AMPLITUDE / 2, rel=0.01)
+
+
+def test_split_of_a_derivative_term():
+    time = np.arange(11 * 256 + 1) / (256 * FREQ)
+    drive = AMPLITUDE * np.sin(2 * np.pi * FREQ * time)
+    slope = np.gradient(drive ** 2, time)
+    result = harmonics(time, drive + 1e-10 * slope, FREQ, 8)
+    expected = 1e-10 * 2 * np.pi * FREQ * AMPLITUDE
+    assert result.hd2_quadrature == pytest.approx(expected, rel=0.01)
+    assert abs(result.hd2_in_phase) < 0.01 * expected
+
+
+def test_split_independent_of_record_start():
+    planted = SPLIT_SIZE * np.exp(1j * np.radians(-70))
+    early = harmonics(*split_tone(planted), FREQ, 8).hd2_phasor
+    late = harmonics(*split_tone(planted, start=0.25 / FREQ), FREQ, 8).hd2_phasor
+    assert late == pytest.approx(early, abs=1e-3 * SPLIT_SIZE)
+
+
+def test_split_needs_harmonic_two():
+    result = Harmonics(frequency=FREQ, amplitude=np.array([0.0, 1.0]),
+                       phase=np.array([0.0, 0.0]))
+    with pytest.raises(ValueError, match="harmonic 2"):
+        result.hd2_phasor
+
+
 # wrdata file
 
 def test_file_measured(tmp_path):
@@ -114,7 +188,8 @@ def test_post_tran_figures(tmp_path):
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["gain"]) == pytest.approx(0.8, rel=1e-6)
     assert float(printed["hd2_db"]) == pytest.approx(-50.0, abs=0.5)
-    assert set(printed) == {"thd_db", "thd_out_db", "hd2_db", "hd3_db", "gain"}
+    assert set(printed) == {"thd_db", "thd_out_db", "hd2_db", "hd3_db", "hd2_in_phase",
+                            "hd2_quadrature", "gain"}
 
 
 def test_post_tran_fails_without_file(tmp_path):
