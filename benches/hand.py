@@ -1,9 +1,6 @@
 """Hand analysis bench of scoria-buffer."""
 
 import math
-import os
-import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from scoria.bench import (BenchError, corner_label, existing, include_lines,  # noqa: E402
+                          run_ngspice, setting, signoff_includes)
 from scoria.hand import (BodyFit, HandError, cascade_terms, fit_body,  # noqa: E402
                          predict_optimum, read_columns, read_values, zero_crossing)
 from scoria.thd import harmonics, read_wrdata  # noqa: E402
@@ -39,16 +38,6 @@ NMOS_GATE_SWEEP = (0.55, 1.75, 0.01)
 # Each body fit covers the V_SB that its follower sees in the common mode
 # sweep, crest and trough included, with this much to spare on either side.
 FIT_MARGIN = 0.05
-
-# ngspice reports some failures in its log alone and still exits with 0.
-FAILURE = re.compile(r"error|abort|timestep too small|singular matrix|could not find"
-                     r"|unknown (subckt|model|device)|no such|cannot open|can't open"
-                     r"|not converge|\bnan\b", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
 
 @dataclass(frozen=True)
 class Device:
@@ -83,23 +72,6 @@ def log(message: str) -> None:
     print(f"hand: {message}", file=sys.stderr, flush=True)
 
 
-def setting(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def existing(path: Path, what: str) -> Path:
-    if not path.is_file():
-        raise BenchError(f"{what} {path} not found")
-    return path.resolve()
-
-
-def include_lines(includes: list[Path]) -> str:
-    return "\n".join(f'.include "{path}"' for path in includes)
-
-
 def instance(device: Device, prefix: str, nodes: dict[str, str]) -> str:
     """The follower's instance line from its circuit file, on the bench's nodes."""
     path = existing(ROOT / "circuits" / device.circuit, "circuit")
@@ -125,30 +97,6 @@ def instance(device: Device, prefix: str, nodes: dict[str, str]) -> str:
     bench_nodes = " ".join(nodes.get(device.nodes[node], device.nodes[node])
                            for node in terminals)
     return f"{prefix}_{name} {bench_nodes} {' '.join(lines[0][5:])}"
-
-
-def run(folder: Path, text: str, what: str) -> float:
-    """Write a deck into its own folder and run ngspice on it, one thread."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.txt"):
-        stale.unlink()
-
-    # The run keeps signoff's start-up file (SPICE_USERINIT_DIR), so a
-    # .spiceinit of its own must not shadow it.
-    (folder / ".spiceinit").unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(text)
-
-    began = time.monotonic()
-    with open(folder / "ngspice.log", "w") as output:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
-    complaints = [line.strip() for line in (folder / "ngspice.log").read_text().splitlines()
-                  if FAILURE.search(line)]
-    if status != 0 or complaints:
-        detail = complaints[0] if complaints else f"exit status {status}"
-        raise BenchError(f"{what} failed ({detail}), see {folder / 'ngspice.log'}")
-    return time.monotonic() - began
 
 
 def buffer_deck(level: float, includes: list[Path], tone: bool) -> str:
@@ -236,7 +184,7 @@ quit
 
 
 def sweep_point(level: float, folder: Path, includes: list[Path]) -> Point:
-    seconds = run(folder, buffer_deck(level, includes, tone=True),
+    seconds = run_ngspice(folder, buffer_deck(level, includes, tone=True),
                   f"buffer at {level:.3f} V")
     operating = read_values(folder / "op.txt", ["in_level", "p_level", "out_level"])
     waveform = folder / "tran.txt"
@@ -252,7 +200,7 @@ def sweep_point(level: float, folder: Path, includes: list[Path]) -> Point:
 
 def device_sweep(device: Device, operating: dict[str, float], header: Path,
                  folder: Path) -> tuple[float, dict[str, np.ndarray]]:
-    seconds = run(folder, device_deck(device, operating, header), f"{device.role} sweep")
+    seconds = run_ngspice(folder, device_deck(device, operating, header), f"{device.role} sweep")
     current = read_values(folder / "current.txt", ["current"])["current"]
     if not 10e-6 < current < 2e-3:
         raise BenchError(f"{device.role} carries {current * 1e6:.1f} uA at the nominal "
@@ -282,18 +230,13 @@ def main() -> int:
     try:
         # gather the corner
         work = Path(setting("SIGNOFF_DIR")).resolve()
-        header = existing(Path(setting("SIGNOFF_HEADER")), "corner header")
-        includes = [header,
-                    existing(Path(setting("SIGNOFF_NETLIST")), "cell netlist"),
-                    existing(ROOT / "circuits" / "scoria_buffer.spice", "top level"),
-                    existing(ROOT / "benches" / "environment.inc", "bench environment")]
-        log(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
-            f"vdd {os.environ.get('SIGNOFF_VDD', '?')}, "
-            f"temperature {os.environ.get('SIGNOFF_TEMP', '?')}")
+        includes = signoff_includes(ROOT)
+        header = includes[0]
+        log(corner_label())
 
         # read the nominal operating point
         nominal_folder = work / "nominal"
-        run(nominal_folder, buffer_deck(NOMINAL_INPUT, includes, tone=False),
+        run_ngspice(nominal_folder, buffer_deck(NOMINAL_INPUT, includes, tone=False),
             "nominal operating point")
         nominal = read_values(nominal_folder / "op.txt",
                               ["in_level", "p_level", "out_level", "vdd_level"])

@@ -1,17 +1,16 @@
 """Trim sweep of scoria-buffer."""
 
 import math
-import os
 import re
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from scoria.bench import (BenchError, corner_label, include_lines, run_ngspice,  # noqa: E402
+                          setting, signoff_includes)
 from scoria.thd import best_code, harmonics, read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
@@ -23,45 +22,23 @@ SETTLING_PERIODS = 3
 PERIODS = 8
 WORKERS = 2
 
-# ngspice reports some failures in its log alone and still exits with 0.
-FAILURE = re.compile(r"error|abort|timestep too small|singular matrix|could not find"
-                     r"|unknown (subckt|model|device)|no such|cannot open|can't open"
-                     r"|not converge|\bnan\b", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
 @dataclass(frozen=True)
 class Run:
     code: int
     freq: float
     thd_db: float
     thd_out_db: float
+    hd2_in_phase: float
+    hd2_quadrature: float
     quiescent_out: float
-
-
-def setting(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def existing(path: Path, what: str) -> Path:
-    if not path.is_file():
-        raise BenchError(f"{what} {path} not found")
-    return path.resolve()
 
 
 def deck(code: int, freq: float, includes: list[Path]) -> str:
     step = 1.0 / (POINTS_PER_PERIOD * freq)
     start = SETTLING_PERIODS / freq
     stop = (SETTLING_PERIODS + PERIODS) / freq
-    include_lines = "\n".join(f'.include "{path}"' for path in includes)
     return f"""* scoria-buffer trim run, code {code}, {freq / 1e6:g} MHz
-{include_lines}
+{include_lines(includes)}
 .param code={code}
 
 * input tone and buffer
@@ -102,39 +79,20 @@ def quiescent(path: Path) -> float:
 
 
 def simulate(code: int, freq: float, folder: Path, includes: list[Path]) -> Run:
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("tran.txt", "op.txt"):
-        (folder / stale).unlink(missing_ok=True)
-
-    # write deck
-    # The run keeps signoff's start-up file (SPICE_USERINIT_DIR, with the kit's
-    # HSPICE compatibility mode), so a .spiceinit of its own must not shadow it.
-    # The mismatch seed comes from the corner header's .option seed.
-    (folder / ".spiceinit").unlink(missing_ok=True)
-    (folder / "deck.sp").write_text(deck(code, freq, includes))
-
-    # run ngspice
-    began = time.monotonic()
-    with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
-    complaints = [line.strip() for line in (folder / "ngspice.log").read_text().splitlines()
-                  if FAILURE.search(line)]
-    if status != 0 or complaints:
-        detail = complaints[0] if complaints else f"exit status {status}"
-        raise BenchError(f"code {code} at {freq / 1e6:g} MHz failed ({detail}), "
-                         f"see {folder / 'ngspice.log'}")
+    seconds = run_ngspice(folder, deck(code, freq, includes),
+                          f"code {code} at {freq / 1e6:g} MHz")
 
     # measure
     waveform = folder / "tran.txt"
     time_points, columns = read_wrdata(waveform, ["v(samp)", "v(out)"])
     samp = harmonics(time_points, columns["v(samp)"], freq, PERIODS, source=waveform)
     out = harmonics(time_points, columns["v(out)"], freq, PERIODS, source=waveform)
-    run = Run(code, freq, samp.thd_db, out.thd_db, quiescent(folder / "op.txt"))
+    run = Run(code, freq, samp.thd_db, out.thd_db, samp.hd2_in_phase, samp.hd2_quadrature,
+              quiescent(folder / "op.txt"))
     print(f"trim: code {code:2d} at {freq / 1e6:g} MHz: THD {run.thd_db:.2f} dB on samp, "
-          f"{run.thd_out_db:.2f} dB on out, out at {run.quiescent_out:.4f} V "
-          f"({time.monotonic() - began:.1f} s)", file=sys.stderr, flush=True)
+          f"{run.thd_out_db:.2f} dB on out, HD2 {run.hd2_in_phase:+.2e} in phase and "
+          f"{run.hd2_quadrature:+.2e} in quadrature, out at {run.quiescent_out:.4f} V "
+          f"({seconds:.1f} s)", file=sys.stderr, flush=True)
     return run
 
 
@@ -155,15 +113,8 @@ def main() -> int:
     try:
         # gather the corner
         work = Path(setting("SIGNOFF_DIR")).resolve()
-        includes = [existing(Path(setting("SIGNOFF_HEADER")), "corner header"),
-                    existing(Path(setting("SIGNOFF_NETLIST")), "cell netlist"),
-                    existing(ROOT / "circuits" / "scoria_buffer.spice", "top level"),
-                    existing(ROOT / "benches" / "environment.inc", "bench environment")]
-        seed = os.environ.get("SIGNOFF_SEED") or "none"
-        print(f"trim: corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
-              f"vdd {os.environ.get('SIGNOFF_VDD', '?')}, "
-              f"temperature {os.environ.get('SIGNOFF_TEMP', '?')}, seed {seed}",
-              file=sys.stderr, flush=True)
+        includes = signoff_includes(ROOT)
+        print(f"trim: {corner_label()}", file=sys.stderr, flush=True)
 
         # sweep codes at 10 MHz
         codes = sweep([(code, TRIM_FREQ) for code in CODES], work, includes)
@@ -183,9 +134,16 @@ def main() -> int:
     # report
     figures = {"thd_db": best.thd_db, "trim_code": trim_code}
     figures.update({f"thd_code{code}_db": thd_by_code[code] for code in CODES})
+    for run in codes:
+        figures[f"hd2_in_phase_code{run.code}"] = run.hd2_in_phase
+        figures[f"hd2_quadrature_code{run.code}"] = run.hd2_quadrature
+    reach = codes[-1].quiescent_out - codes[0].quiescent_out
     figures.update({
+        "edge_codes": min(trim_code - CODES[0], CODES[-1] - trim_code),
         "thd_out_db": best.thd_out_db,
-        "reach_mv": 1e3 * abs(codes[15].quiescent_out - codes[0].quiescent_out),
+        "reach_mv": 1e3 * abs(reach),
+        "out_step_mv": 1e3 * reach / (len(CODES) - 1),
+        "reach_db": max(thd_by_code.values()) - best.thd_db,
         "dev_2mhz_db": abs(checks[2e6].thd_db - best.thd_db),
         "dev_20mhz_db": abs(checks[20e6].thd_db - best.thd_db),
         "thd_50mhz_db": checks[50e6].thd_db,
@@ -195,7 +153,7 @@ def main() -> int:
             print(f"trim: {name} is {value}", file=sys.stderr)
             return 1
     for name, value in figures.items():
-        print(f"{name} = {value}" if name == "trim_code" else f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 

@@ -1,0 +1,76 @@
+"""ngspice runs of the command benches."""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+# ngspice reports some failures in its log alone and still exits with 0.
+FAILURE = re.compile(r"error|abort|timestep too small|singular matrix|could not find"
+                     r"|unknown (subckt|model|device)|no such|cannot open|can't open"
+                     r"|not converge|\bnan\b", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def setting(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def existing(path: Path, what: str) -> Path:
+    if not path.is_file():
+        raise BenchError(f"{what} {path} not found")
+    return path.resolve()
+
+
+def signoff_includes(root: Path) -> list[Path]:
+    """Corner header, cell netlists, the buffer's top level and the bench environment."""
+    return [existing(Path(setting("SIGNOFF_HEADER")), "corner header"),
+            existing(Path(setting("SIGNOFF_NETLIST")), "cell netlist"),
+            existing(root / "circuits" / "scoria_buffer.spice", "top level"),
+            existing(root / "benches" / "environment.inc", "bench environment")]
+
+
+def corner_label() -> str:
+    return (f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+            f"vdd {os.environ.get('SIGNOFF_VDD', '?')}, "
+            f"temperature {os.environ.get('SIGNOFF_TEMP', '?')}, "
+            f"seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
+
+
+def include_lines(includes: list[Path]) -> str:
+    return "\n".join(f'.include "{path}"' for path in includes)
+
+
+def run_ngspice(folder: Path, text: str, what: str, stale: tuple[str, ...] = ("*.txt",)) -> float:
+    """Write a deck into its own folder, run ngspice on one thread, return the seconds taken."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for pattern in stale:
+        for path in folder.glob(pattern):
+            path.unlink()
+
+    # The run keeps signoff's start-up file (SPICE_USERINIT_DIR, with the kit's
+    # HSPICE compatibility mode), so a .spiceinit of its own must not shadow it.
+    # The mismatch seed comes from the corner header's .option seed.
+    (folder / ".spiceinit").unlink(missing_ok=True)
+    (folder / "deck.sp").write_text(text)
+
+    began = time.monotonic()
+    with open(folder / "ngspice.log", "w") as output:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
+    complaints = [line.strip() for line in (folder / "ngspice.log").read_text().splitlines()
+                  if FAILURE.search(line)]
+    if status != 0 or complaints:
+        detail = complaints[0] if complaints else f"exit status {status}"
+        raise BenchError(f"{what} failed ({detail}), see {folder / 'ngspice.log'}")
+    return time.monotonic() - began
