@@ -22,12 +22,12 @@ xpdiode3 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=
 xpdiode4 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xpdiode5 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
-* vcas branch, one sink unit for 10 uA
+* vcas branch, half a sink unit for 5 uA, to stay inside 30 uA besides iref
 * The diode runs at about twelve times the unit element's current density, so
 * that the DAC's cascode switches hold each unit source 0.1 V above V_Dsat at
 * every corner and track it over the corners (a wide-swing cascode bias).
-xcas_sink vcas iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
-xcas_diode vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=1 ad=0.247 as=0.247 pd=1.43 ps=1.43
+xcas_sink vcas iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xcas_diode vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=2 ad=0.247 as=0.247 pd=1.43 ps=1.43
 
 * vcas decoupling to vdd, for the gate charge that moves at a code change
 xccas1 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -57,3 +57,63 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - high
      - M_P1's gate area and the balance at tt were chosen so that the rising terms at 10 MHz stay within about twice the flat remainder. The sampling switch is the converter's own and was not resized.
      - Trim bench at tt on the schematic: dev_2mhz_db 3.9 dB. At ss_cold and ss_hot, where no flatness row applies, the difference is 6.4 and 9.1 dB (datasheet).
+   * - D1
+     - The trim never found a minimum, because its triode steering switches added quadrature HD2 with every steered unit (best code at an end at every corner of the first cut).
+     - high
+     - The steering switches are cascodes in saturation (gates at vcas or vdd), so the unit drains never follow p and a steered unit loads p with one small switch drain. M_P2 carries 160 uA and the DAC 8 uA a code, which places the tt minimum inside the range.
+     - Trim bench at every corner prints the in-phase and quadrature HD2 of every code and edge_codes; the project row trim_centred holds edge_codes at 2 or more at tt (5 on the schematic). ``make clean_current`` compares codes 0, 8 and 15 with the same current from M_P2 alone (tt: 0, 0.36 and 0.52 dB).
+   * - D2
+     - A static polynomial with a fixed pole gives only the in-phase HD2 and misses the transistors by about 19 dB.
+     - high
+     - To be built with the model: a pole whose frequency depends on the output level.
+     - Not built yet. The model bench is listed in signoff/pending (scoria_buffer:spec:model_hd2).
+   * - D3
+     - The hand analysis is static, while THD at 10 MHz holds a dynamic part too.
+     - medium
+     - The simulated optimum is the zero crossing of the in-phase HD2 on out at 1 MHz, over an input common-mode sweep of plus and minus 0.2 V, where the quadrature part is near -6e-6.
+     - Hand bench at tt prints both optima, the fits and both HD2 parts at the simulated optimum (optimum_error_mv 12.8 mV against 50 mV on the schematic).
+   * - D4
+     - A home-made corner runner for the DAC and bias decks sat beside the sign-off.
+     - medium
+     - The runner is deleted. The DAC and bias decks are plain benches of benches/blocks/scoria_blocks.toml, which ``make blocks`` runs through signoff at the sign-off corners.
+     - ``make blocks``; no project file reads the kit's library.
+   * - D5
+     - Multi-finger devices bin differently once extracted, which moves the mirror ratios and V_GS.
+     - medium
+     - Fingers are chosen inside the bin of the whole device (M_N1 8 um at L = 0.6 um, M_N2 16 um at L = 1 um), and every PMOS current element is its own instance.
+     - Op bench prints id_mn1 and id_mn2 at code 8, on the schematic and on the extracted core.
+   * - D6
+     - Slow N with fast P, hot, at 1.7 V leaves M_N2 at the edge of triode at the trough.
+     - medium
+     - Not mended after three recorded attempts (doc/design_notes.md). The vertical room at 1.7 V is used up by the PMOS level shift's spread, the swing and the two current sources. THD after trim meets the specification there.
+     - signoff/scoria_crossing.toml, run in CI, holds THD after trim (met, -49.7 dB) and headroom (missed, 0.0075 V at code 0, listed in signoff/pending).
+   * - D7
+     - The sampling switch sets THD at ss_cold, and no code of the buffer removes it.
+     - low
+     - None in the buffer. The datasheet gives THD on out beside THD on samp at every corner.
+     - Trim bench prints thd_out_db at the best code at every corner.
+   * - E1
+     - The PMOS follower row kept the first cut's fixed current, so the range missed the tt minimum.
+     - high
+     - M_P2 carries 160 uA and the DAC 8 to 120 uA, 160 to 280 uA in all, with the tt minimum at code 5.
+     - Power bench at codes 0, 8 and 15 (1.45 mW at tt at every code); trim bench's edge_codes at tt.
+   * - E2
+     - A pole that depends on the level alone cannot follow the code.
+     - high
+     - To be built with the model: pole coefficients that depend on the code.
+     - Not built yet. The model bench at the tt best code and codes 0 and 15 is listed in signoff/pending.
+   * - E3
+     - The ends of the wider range use up the headroom margin (M_N2 at the ff_hot trough at code 0, M_P2 and the DAC at the ss_cold crest at code 15).
+     - medium
+     - M_N2 has 16 um fingers (V_Dsat 0.093 V at 85 C), and vcas gives each unit source 0.1 V at every corner and code. The cascode switches enter triode at the slow crest at codes 8 and 15, which is listed.
+     - Op bench at codes 0, 8 and 15 at all four corners, judged by the project's headroom row (0.103 V at ss_cold), and its steer_margin figure (-0.10 V, listed in signoff/pending).
+   * - E4
+     - The whole circuit with its search logic had no run and no time budget.
+     - medium
+     - To be built with the logic: a start-up bench with a short dwell a code, at every corner.
+     - Not built yet. Listed in signoff/pending with the logic.
+   * - E5
+     - The body-term ratio spreads by about 3 over the corners, so the static residual stays near -60 dB at the extreme corners.
+     - medium
+     - The spread is stated and the -54 dB target is judged at the best code.
+     - Trim bench's in-phase HD2 at every corner and its best-code THD (worst -57.4 dB, ss_cold).

@@ -1,200 +1,191 @@
-* bias distribution check
+scoria bias check
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../circuits/scoria_bias.spice
-.temp 27
-.param vdd=1.8 p_quiescent=1.11
-.param sink_drain=0.49 p_swing=0.17
+.include ../../circuits/scoria_core.spice
+
+* KLU gives wrong results in .noise in this ngspice, so use Sparse 1.3
 .options sparse
 
-* supplies, the bias on its own source
+* supplies, the bias on its own source so that its current can be read
 vbias vdd_bias 0 {vdd}
-vdd vdd 0 {vdd}
+vref vdd_ref 0 {vdd}
+vload vdd_load 0 {vdd}
+vcore vdd_core 0 {vdd}
 
-* reference into iref, also the noise input
-iref vdd_bias iref dc 10u ac 1
+* bias block under test, the reference is also the AC and noise input
+iref vdd_ref iref dc 10u ac 1
+xbias iref vbp vbn vcas vdd_bias 0 scoria_bias
 
-xbias iref vbp vbn vdd_bias 0 scoria_bias
+* M_P2 as drawn in the PMOS follower, with M_P1 cut off by its gate on vdd
+vsource_gate source_gate 0 {vdd}
+vsource source 0 dc 1
+xsource source_gate source vbp vdd_load 0 scoria_psf
 
-* M_N2 replica, 50 sink units, drain at out (0.3 to 0.65 V over the swing)
-vsink sink 0 dc {sink_drain}
-xsink1 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink2 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink3 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink4 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink5 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink6 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink7 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink8 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink9 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink10 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink11 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink12 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink13 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink14 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink15 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink16 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink17 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink18 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink19 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink20 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink21 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink22 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink23 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink24 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink25 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink26 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink27 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink28 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink29 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink30 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink31 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink32 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink33 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink34 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink35 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink36 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink37 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink38 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink39 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink40 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink41 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink42 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink43 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink44 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink45 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink46 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink47 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink48 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink49 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xsink50 sink vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-
-* M_P2 replica, 25 source units of two elements, drain at p
-vsource source 0 dc {p_quiescent}
-vcrest crest_level 0 dc {p_quiescent+p_swing}
-vtrough trough_level 0 dc {p_quiescent-p_swing}
-xsource1 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource2 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource3 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource4 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource5 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource6 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource7 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource8 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource9 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource10 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource11 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource12 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource13 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource14 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource15 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource16 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource17 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource18 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource19 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource20 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource21 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource22 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource23 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource24 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource25 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource26 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource27 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource28 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource29 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource30 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource31 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource32 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource33 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource34 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource35 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource36 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource37 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource38 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource39 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource40 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource41 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource42 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource43 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource44 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource45 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource46 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource47 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource48 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource49 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xsource50 source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* M_N2 as drawn in the NMOS follower, with M_N1 cut off by its gate on vss
+vsink_gate sink_gate 0 dc 0
+vsink sink 0 dc 0.5
+xsink sink_gate sink vbn vdd_load 0 scoria_nsf
 
 * replica currents as voltages for the noise analysis
-hsink sink_noise 0 vsink 1
 hsource source_noise 0 vsource 1
+hsink sink_noise 0 vsink 1
+
+* A whole core finds the range of p and out at this corner. It has its own
+* bias block, so that its gates do not load the lines under test in the AC
+* and noise runs. Its input is held at the crest and the trough of the
+* 0.25 V +- 0.2 V input.
+iref_range vdd_core range_iref dc 10u
+xrange_bias range_iref range_vbp range_vbn range_vcas vdd_core 0 scoria_bias
+vrange_in range_in 0 dc 0.45
+vrange_code range_code 0 dc 0
+xrange range_in range_out range_vbp range_vbn range_vcas range_code range_code range_code range_code vdd_core 0 scoria_core
 
 .control
 set num_threads=1
-let crest_v = 0
-let trough_v = 0
 
-* operating point at the quiescent drains
+* Declare every vector before the first analysis, so that it stays in the
+* const plot and is not lost when the next op makes a plot of its own.
+let supply = 0
+let p_crest = 0
+let p_trough = 0
+let out_crest = 0
+let out_trough = 0
+let p_v = 0
+let out_v = 0
+let source_ua = 0
+let sink_ua = 0
+let source_error = 0
+let sink_error = 0
+let source_error_pct = 0
+let sink_error_pct = 0
+let vbn_v = 0
+let vbp_v = 0
+let vcas_v = 0
+let bias_supply_ua = 0
+let noise_sum = 0
+let noise_total = 0
+let noise_part = 0
+
+* read the bias lines and the supply current besides iref
 op
-let crest_v = v(crest_level)
-let trough_v = v(trough_level)
+let supply = v(vdd_bias)
 let vbn_v = v(vbn)
 let vbp_v = v(vbp)
-let vbp_gate_drive_v = v(vdd_bias) - v(vbp)
-let sink_ua = -i(vsink) * 1e6
-let source_ua = i(vsource) * 1e6
-let sink_error_pct = 100 * abs(sink_ua - 500) / 500
-let source_error_pct = 100 * abs(source_ua - 200) / 200
+let vcas_v = v(vcas)
 let bias_supply_ua = -i(vbias) * 1e6
-let bias_pin_ua = bias_supply_ua - 10
-let filter_drop_vbn_uv = abs(v(iref) - v(vbn)) * 1e6
-let filter_drop_vbp_uv = abs(v(xbias.vbp_diode) - v(vbp)) * 1e6
-let sink_vdsat = @m.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
-let sink_margin = v(sink) - sink_vdsat
-let source_vdsat = @m.xsource1.msky130_fd_pr__pfet_01v8[vdsat]
-let source_margin = v(vdd) - v(source) - source_vdsat
-print vbn_v vbp_v vbp_gate_drive_v sink_ua source_ua sink_error_pct source_error_pct
-print bias_supply_ua bias_pin_ua filter_drop_vbn_uv filter_drop_vbp_uv
-print sink_vdsat sink_margin source_vdsat source_margin
+echo "vbn_v = $&vbn_v"
+echo "vbp_v = $&vbp_v"
+echo "vcas_v = $&vcas_v"
+echo "bias_supply_ua = $&bias_supply_ua"
 
-* filter corners from the small-signal ratio across each filter
+* find the crest of p and out at code 15, where the most current lifts p
+alter vrange_code dc = $&supply
+op
+let p_crest = v(xrange.p)
+let out_crest = v(range_out)
+
+* find the trough at code 0
+alter vrange_in dc = 0.05
+alter vrange_code dc = 0
+op
+let p_trough = v(xrange.p)
+let out_trough = v(range_out)
+echo "p_crest_v = $&p_crest"
+echo "p_trough_v = $&p_trough"
+echo "out_crest_v = $&out_crest"
+echo "out_trough_v = $&out_trough"
+
+* hold the drains at five levels from the trough to the crest
+foreach level 1 2 3 4 5
+  let p_v = p_trough + (p_crest - p_trough) * ($level - 1) / 4
+  let out_v = out_trough + (out_crest - out_trough) * ($level - 1) / 4
+  alter vsource dc = $&p_v
+  alter vsink dc = $&out_v
+  op
+  let source_ua = i(vsource) * 1e6
+  let sink_ua = -i(vsink) * 1e6
+  echo "level{$level}_p_v = $&p_v"
+  echo "level{$level}_source_ua = $&source_ua"
+  echo "level{$level}_out_v = $&out_v"
+  echo "level{$level}_sink_ua = $&sink_ua"
+
+  * keep the largest error against 160 uA and 500 uA
+  let source_error = 100 * abs(source_ua / 160 - 1)
+  let sink_error = 100 * abs(sink_ua / 500 - 1)
+  if source_error > source_error_pct
+    let source_error_pct = source_error
+  end
+  if sink_error > sink_error_pct
+    let sink_error_pct = sink_error
+  end
+end
+echo "source_error_pct = $&source_error_pct"
+echo "sink_error_pct = $&sink_error_pct"
+
+* filter corners from the AC ratio across each filter
 ac dec 40 10 1e6
 let vbn_filter = mag(v(vbn) / v(iref))
 let vbp_filter = mag(v(vbp) / v(xbias.vbp_diode))
 meas ac vbn_corner_hz when vbn_filter = 0.70711
 meas ac vbp_corner_hz when vbp_filter = 0.70711
 
-* current noise of the M_N2 replica, 1 kHz to 20 MHz
+* Hold the drains at the middle level for the noise runs, between the
+* crest and the trough at every corner.
+let p_v = (p_trough + p_crest) / 2
+let out_v = (out_trough + out_crest) / 2
+alter vsource dc = $&p_v
+alter vsink dc = $&out_v
+
+* integrate the M_N2 current noise from 1 kHz to 20 MHz
 noise v(sink_noise) iref dec 20 1e3 20e6 1
-print all > sink_noise.txt
-let sink_noise_na = onoise_total * 1e9
-print sink_noise_na
+let noise_total = onoise_total
+let sink_noise_na = noise_total * 1e9
+let sink_noise_m_n2_na = onoise_total.m.xsink.xmn2.msky130_fd_pr__nfet_01v8 * 1e9
+let sink_noise_diode_na = onoise_total.m.xbias.xdiode.msky130_fd_pr__nfet_01v8 * 1e9
+let noise_sum = 0
+foreach strip 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let noise_sum = noise_sum + onoise_total_r.xbias.xrn{$strip}.x0.rbody^2 + onoise_total_r.xbias.xrn{$strip}.x0.rhead^2
+end
+let sink_noise_filter_na = sqrt(noise_sum) * 1e9
+let noise_part = (sink_noise_m_n2_na^2 + sink_noise_diode_na^2 + sink_noise_filter_na^2) / 1e18
+let sink_noise_rest_na = sqrt(abs(noise_total^2 - noise_part)) * 1e9
+echo "sink_noise_na = $&sink_noise_na"
+echo "sink_noise_m_n2_na = $&sink_noise_m_n2_na"
+echo "sink_noise_diode_na = $&sink_noise_diode_na"
+echo "sink_noise_filter_na = $&sink_noise_filter_na"
+echo "sink_noise_rest_na = $&sink_noise_rest_na"
 
-* current noise of the M_P2 replica, 1 kHz to 20 MHz
+* integrate the M_P2 current noise from 1 kHz to 20 MHz
 noise v(source_noise) iref dec 20 1e3 20e6 1
-print all > source_noise.txt
-let source_noise_na = onoise_total * 1e9
-print source_noise_na
-
-* Move the drains with alter, never with alterparam and reset, because a
-* reset draws new mismatch in a mismatch section of the library.
-
-* replica currents at the crest (p high, out 0.65 V)
-alter vsource dc = $&crest_v
-alter vsink dc = 0.65
-op
-let source_at_crest_ua = i(vsource) * 1e6
-let sink_at_0v65_ua = -i(vsink) * 1e6
-let crest_source_margin = v(vdd) - v(source) - @m.xsource1.msky130_fd_pr__pfet_01v8[vdsat]
-print source_at_crest_ua sink_at_0v65_ua crest_source_margin
-
-* replica currents at the trough (p low, out 0.3 V)
-alter vsource dc = $&trough_v
-alter vsink dc = 0.3
-op
-let source_at_trough_ua = i(vsource) * 1e6
-let sink_at_0v30_ua = -i(vsink) * 1e6
-let trough_sink_margin = v(sink) - @m.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
-print source_at_trough_ua sink_at_0v30_ua trough_sink_margin
+let noise_total = onoise_total
+let source_noise_na = noise_total * 1e9
+let noise_sum = 0
+foreach element 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
+  let noise_sum = noise_sum + onoise_total.m.xsource.xmp2_{$element}.msky130_fd_pr__pfet_01v8^2
+end
+let source_noise_m_p2_na = sqrt(noise_sum) * 1e9
+let source_noise_diode_na = onoise_total.m.xbias.xdiode.msky130_fd_pr__nfet_01v8 * 1e9
+let noise_sum = onoise_total.m.xbias.xbranch1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xbranch2.msky130_fd_pr__nfet_01v8^2
+let source_noise_branch_na = sqrt(noise_sum) * 1e9
+let noise_sum = 0
+foreach element 1 2 3 4 5
+  let noise_sum = noise_sum + onoise_total.m.xbias.xpdiode{$element}.msky130_fd_pr__pfet_01v8^2
+end
+let source_noise_pdiode_na = sqrt(noise_sum) * 1e9
+let noise_sum = 0
+foreach strip 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let noise_sum = noise_sum + onoise_total_r.xbias.xrp{$strip}.x0.rbody^2 + onoise_total_r.xbias.xrp{$strip}.x0.rhead^2
+end
+let source_noise_filter_na = sqrt(noise_sum) * 1e9
+let noise_part = (source_noise_m_p2_na^2 + source_noise_diode_na^2 + source_noise_branch_na^2 + source_noise_pdiode_na^2 + source_noise_filter_na^2) / 1e18
+let source_noise_rest_na = sqrt(abs(noise_total^2 - noise_part)) * 1e9
+echo "source_noise_na = $&source_noise_na"
+echo "source_noise_m_p2_na = $&source_noise_m_p2_na"
+echo "source_noise_diode_na = $&source_noise_diode_na"
+echo "source_noise_branch_na = $&source_noise_branch_na"
+echo "source_noise_pdiode_na = $&source_noise_pdiode_na"
+echo "source_noise_filter_na = $&source_noise_filter_na"
+echo "source_noise_rest_na = $&source_noise_rest_na"
+quit
 .endc
 
 .end

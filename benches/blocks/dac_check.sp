@@ -1,22 +1,16 @@
-* trim DAC check
+scoria trim DAC check
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../circuits/scoria_trim_dac.spice
-.temp 27
-.param vdd=1.8 p_crest=1.28
-.param p_swing=0.34
+.include ../../circuits/scoria_core.spice
 
-* supplies, the DAC on its own source
+* supplies, the DAC on its own source so that its current can be read
 vdac vdd_dac 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vcore vdd_core 0 {vdd}
 vref vdd_ref 0 {vdd}
 
-* vbp from a PMOS diode of five elements at 20 uA, as in the bias
-iref vbp 0 20u
-xdiode1 vbp vbp vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xdiode2 vbp vbp vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xdiode3 vbp vbp vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xdiode4 vbp vbp vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xdiode5 vbp vbp vdd_ref vdd_ref sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* bias block for vbp and vcas, fed from the 10 uA reference
+iref vdd_ref iref dc 10u
+xbias iref vbp vbn vcas vdd_bias 0 scoria_bias
 
 * trim pins, each a DC level through 1 kOhm
 vtrim3 trim3_drive 0 dc 0
@@ -28,125 +22,172 @@ rtrim2 trim2_drive trim2 1k
 rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 
-* p held at the crest or the trough
-vp p 0 dc {p_crest}
-vcrest crest_level 0 dc {p_crest}
-vtrough trough_level 0 dc {p_crest-p_swing}
+* DAC under test, p held by the bench at levels that the control block sets
+vp p 0 dc 1
+xdac p vbp vcas trim3 trim2 trim1 trim0 vdd_dac 0 scoria_trim_dac
 
-xdac p vbp trim3 trim2 trim1 trim0 vdd_dac 0 scoria_trim_dac
+* A whole core on the same bias lines finds the range of p at this corner.
+* Its input is held at the crest and the trough of the 0.25 V +- 0.2 V input.
+vrange_in range_in 0 dc 0.45
+vrange_code range_code 0 dc 0
+xrange range_in range_out vbp vbn vcas range_code range_code range_code range_code vdd_core 0 scoria_core
 
 .control
 set num_threads=1
-let crest = vector(16)
-let trough = vector(16)
-let supply_crest = vector(16)
-let supply_trough = vector(16)
-let code = 0
-let level = 0
-let crest_v = 0
-let trough_v = 0
-let vdd_v = 0
 
-* read the levels once
+* Declare every vector before the first analysis, so that it stays in the
+* const plot and is not lost when the next op makes a plot of its own.
+let supply = 0
+let p_crest = 0
+let p_trough = 0
+let vbp_v = 0
+let vcas_v = 0
+let p_v = 0
+let pin = 0
+let current = vector(16)
+let drawn = vector(16)
+let steps = vector(15)
+let steered = 0
+let unit = 0
+let steer = 0
+let dump = 0
+let switch = 0
+let level_unit_margin = 0
+let level_switch_margin = 0
+let lsb = 0
+let lsb_ua = 0
+let full_scale_ua = 0
+let step_ua = 0
+let dnl = 0
+let zero_code_pa = 0
+let spread_ua = 0
+let drawn_ua = 0
+let lsb_error = 0
+let full_scale_error = 0
+let spread_lsb = 0
+let min_step_ua = 1e3
+let lsb_error_pct = 0
+let full_scale_error_pct = 0
+let dnl_lsb = 0
+let supply_spread_lsb = 0
+let unit_margin_v = 10
+let switch_margin_v = 10
+
+* read the supply and the bias lines
 op
-let crest_v = v(crest_level)
-let trough_v = v(trough_level)
-let vdd_v = v(vdd_dac)
+let supply = v(vdd_dac)
+let vbp_v = v(vbp)
+let vcas_v = v(vcas)
+echo "vbp_v = $&vbp_v"
+echo "vcas_v = $&vcas_v"
 
-* Change codes and levels with alter, never with alterparam and reset,
-* because a reset draws new mismatch in a mismatch section of the library.
-while code < 16
-  let level = vdd_v * (floor(code / 8) - 2 * floor(code / 16))
-  alter vtrim3 dc = $&level
-  let level = vdd_v * (floor(code / 4) - 2 * floor(code / 8))
-  alter vtrim2 dc = $&level
-  let level = vdd_v * (floor(code / 2) - 2 * floor(code / 4))
-  alter vtrim1 dc = $&level
-  let level = vdd_v * (code - 2 * floor(code / 2))
-  alter vtrim0 dc = $&level
-  alter vp dc = $&crest_v
-  op
-  let crest[$&code] = i(vp)
-  let supply_crest[$&code] = -i(vdac)
-  let crest_ua = i(vp) * 1e6
-  let supply_ua = -i(vdac) * 1e6
-  echo "code $&code at the crest: $&crest_ua uA into p, $&supply_ua uA from vdd"
-  alter vp dc = $&trough_v
-  op
-  let trough[$&code] = i(vp)
-  let supply_trough[$&code] = -i(vdac)
-  let trough_ua = i(vp) * 1e6
-  let supply_ua = -i(vdac) * 1e6
-  echo "code $&code at the trough: $&trough_ua uA into p, $&supply_ua uA from vdd"
-  let code = code + 1
-end
-
-* linearity at both levels
-let lsb_crest = (crest[15] - crest[0]) / 15
-let lsb_trough = (trough[15] - trough[0]) / 15
-let step_crest = crest[1,15] - crest[0,14]
-let step_trough = trough[1,15] - trough[0,14]
-let ideal = vector(16) * lsb_crest + crest[0]
-let inl_crest = abs(crest - ideal) / lsb_crest
-let dnl_crest = abs(step_crest / lsb_crest - 1)
-let dnl_trough = abs(step_trough / lsb_trough - 1)
-let min_step_crest_ua = vecmin(step_crest) * 1e6
-let min_step_trough_ua = vecmin(step_trough) * 1e6
-let lsb_crest_ua = lsb_crest * 1e6
-let lsb_trough_ua = lsb_trough * 1e6
-let full_scale_crest_ua = (crest[15] - crest[0]) * 1e6
-let full_scale_trough_ua = (trough[15] - trough[0]) * 1e6
-let zero_code_ua = abs(crest[0]) * 1e6
-let inl_crest_lsb = vecmax(inl_crest)
-let dnl_crest_lsb = vecmax(dnl_crest)
-let dnl_trough_lsb = vecmax(dnl_trough)
-let crest_trough_shift_pct = 100 * abs(full_scale_trough_ua - full_scale_crest_ua) / full_scale_crest_ua
-let supply_mean_ua = mean(supply_crest) * 1e6
-let supply_spread_crest_ua = (vecmax(supply_crest) - vecmin(supply_crest)) * 1e6
-let supply_spread_trough_ua = (vecmax(supply_trough) - vecmin(supply_trough)) * 1e6
-print lsb_crest_ua lsb_trough_ua full_scale_crest_ua full_scale_trough_ua zero_code_ua
-print min_step_crest_ua min_step_trough_ua inl_crest_lsb dnl_crest_lsb dnl_trough_lsb crest_trough_shift_pct
-print supply_mean_ua supply_spread_crest_ua supply_spread_trough_ua
-
-* margins at the crest, every group steered to p
-alter vtrim3 dc = $&vdd_v
-alter vtrim2 dc = $&vdd_v
-alter vtrim1 dc = $&vdd_v
-alter vtrim0 dc = $&vdd_v
-alter vp dc = $&crest_v
+* find the crest of p at code 15, where the most current lifts it
+alter vrange_code dc = $&supply
 op
-let source0_margin = v(vdd_dac) - v(xdac.drain0) - @m.xdac.xsource0_1.msky130_fd_pr__pfet_01v8[vdsat]
-let source1_margin = v(vdd_dac) - v(xdac.drain1) - @m.xdac.xsource1_1.msky130_fd_pr__pfet_01v8[vdsat]
-let source2_margin = v(vdd_dac) - v(xdac.drain2) - @m.xdac.xsource2_1.msky130_fd_pr__pfet_01v8[vdsat]
-let source3_margin = v(vdd_dac) - v(xdac.drain3) - @m.xdac.xsource3_1.msky130_fd_pr__pfet_01v8[vdsat]
-let source_vdsat = @m.xdac.xsource3_1.msky130_fd_pr__pfet_01v8[vdsat]
-let steer0_drop_mv = (v(xdac.drain0) - v(p)) * 1e3
-let steer1_drop_mv = (v(xdac.drain1) - v(p)) * 1e3
-let steer2_drop_mv = (v(xdac.drain2) - v(p)) * 1e3
-let steer3_drop_mv = (v(xdac.drain3) - v(p)) * 1e3
-let steer3_vdsat = @m.xdac.xsteer3.msky130_fd_pr__pfet_01v8[vdsat]
-let min_source_margin = source0_margin
-if source1_margin < min_source_margin
-  let min_source_margin = source1_margin
-end
-if source2_margin < min_source_margin
-  let min_source_margin = source2_margin
-end
-if source3_margin < min_source_margin
-  let min_source_margin = source3_margin
-end
-print source0_margin source1_margin source2_margin source3_margin min_source_margin source_vdsat
-print steer0_drop_mv steer1_drop_mv steer2_drop_mv steer3_drop_mv steer3_vdsat
+let p_crest = v(xrange.p)
 
-* margins at the crest, every group dumped
-alter vtrim3 dc = 0
-alter vtrim2 dc = 0
-alter vtrim1 dc = 0
-alter vtrim0 dc = 0
+* find the trough of p at code 0
+alter vrange_in dc = 0.05
+alter vrange_code dc = 0
 op
-let dump3_drain_v = v(xdac.drain3)
-let dumped_source_margin = v(vdd_dac) - v(xdac.drain3) - @m.xdac.xsource3_1.msky130_fd_pr__pfet_01v8[vdsat]
-print dump3_drain_v dumped_source_margin
+let p_trough = v(xrange.p)
+echo "p_crest_v = $&p_crest"
+echo "p_trough_v = $&p_trough"
+
+* hold p at five levels from the trough to the crest
+foreach level 1 2 3 4 5
+  let p_v = p_trough + (p_crest - p_trough) * ($level - 1) / 4
+  alter vp dc = $&p_v
+  let level_unit_margin = 10
+  let level_switch_margin = 10
+
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+
+    * Set the pins with alter, never with alterparam and reset, because a
+    * reset draws new mismatch in a mismatch section of the library.
+    foreach bit 0 1 2 3
+      let pin = supply * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
+      alter vtrim{$bit} dc = $&pin
+    end
+    op
+    let current[$code] = i(vp)
+    let drawn[$code] = -i(vdac)
+
+    * Read the unit sources and the conducting switch of each bit. Every unit
+    * of a bit shares its drain node, so its first element and switch stand
+    * for all of them.
+    foreach bit 0 1 2 3
+      let steered = floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1))
+      let unit = abs(@m.xdac.xsource{$bit}_1_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xsource{$bit}_1_1.msky130_fd_pr__pfet_01v8[vdsat])
+      let steer = abs(@m.xdac.xsteer{$bit}_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xsteer{$bit}_1.msky130_fd_pr__pfet_01v8[vdsat])
+      let dump = abs(@m.xdac.xdump{$bit}_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xdump{$bit}_1.msky130_fd_pr__pfet_01v8[vdsat])
+      let switch = steered * steer + (1 - steered) * dump
+      if unit < level_unit_margin
+        let level_unit_margin = unit
+      end
+      if switch < level_switch_margin
+        let level_switch_margin = switch
+      end
+    end
+  end
+
+  * linearity and supply current at this level
+  let lsb = (current[15] - current[0]) / 15
+  let steps = current[1,15] - current[0,14]
+  let lsb_ua = lsb * 1e6
+  let full_scale_ua = 15 * lsb_ua
+  let step_ua = vecmin(steps) * 1e6
+  let dnl = vecmax(abs(steps / lsb - 1))
+  let zero_code_pa = current[0] * 1e12
+  let spread_ua = (vecmax(drawn) - vecmin(drawn)) * 1e6
+  let drawn_ua = mean(drawn) * 1e6
+  echo "level{$level}_p_v = $&p_v"
+  echo "level{$level}_lsb_ua = $&lsb_ua"
+  echo "level{$level}_full_scale_ua = $&full_scale_ua"
+  echo "level{$level}_min_step_ua = $&step_ua"
+  echo "level{$level}_dnl_lsb = $&dnl"
+  echo "level{$level}_zero_code_pa = $&zero_code_pa"
+  echo "level{$level}_supply_ua = $&drawn_ua"
+  echo "level{$level}_supply_spread_ua = $&spread_ua"
+  echo "level{$level}_unit_margin_v = $&level_unit_margin"
+  echo "level{$level}_switch_margin_v = $&level_switch_margin"
+
+  * keep the worst of every level
+  let lsb_error = 100 * abs(lsb_ua / 8 - 1)
+  let full_scale_error = 100 * abs(full_scale_ua / 120 - 1)
+  let spread_lsb = spread_ua / lsb_ua
+  if step_ua < min_step_ua
+    let min_step_ua = step_ua
+  end
+  if lsb_error > lsb_error_pct
+    let lsb_error_pct = lsb_error
+  end
+  if full_scale_error > full_scale_error_pct
+    let full_scale_error_pct = full_scale_error
+  end
+  if dnl > dnl_lsb
+    let dnl_lsb = dnl
+  end
+  if spread_lsb > supply_spread_lsb
+    let supply_spread_lsb = spread_lsb
+  end
+  if level_unit_margin < unit_margin_v
+    let unit_margin_v = level_unit_margin
+  end
+  if level_switch_margin < switch_margin_v
+    let switch_margin_v = level_switch_margin
+  end
+end
+
+* worst over the levels, judged by the rows
+echo "min_step_ua = $&min_step_ua"
+echo "lsb_error_pct = $&lsb_error_pct"
+echo "full_scale_error_pct = $&full_scale_error_pct"
+echo "dnl_lsb = $&dnl_lsb"
+echo "supply_spread_lsb = $&supply_spread_lsb"
+echo "unit_margin_v = $&unit_margin_v"
+echo "switch_margin_v = $&switch_margin_v"
+quit
 .endc
 
 .end

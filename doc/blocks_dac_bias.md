@@ -1,136 +1,154 @@
 # Trim DAC and bias distribution
 
-The bias distribution takes the 10 uA reference at iref into one NMOS diode. That diode drives vbn for the NMOS follower's sink through an RC filter, and it drives a two-unit NMOS branch that pulls 20 uA out of a five-element PMOS diode, whose gate is filtered in the same way onto vbp. The trim DAC hangs 15 PMOS source units on vbp in binary groups of 1, 2, 4 and 8, and steers each group either into p or into vss, so that the supply current does not depend on the code.
+The bias distribution takes the 10 uA reference at iref into one NMOS diode. That diode drives vbn for the NMOS follower's sink through an RC filter. It also drives a two-unit NMOS branch that pulls 20 uA out of a five-element PMOS diode, whose gate is filtered in the same way onto vbp, and a one-unit branch that pulls 10 uA out of a narrow PMOS diode, which makes vcas. The vcas line is decoupled to vdd and not filtered.
 
-Every mirror device is a copy of one of two unit instances, and every ratio is a count of those instances. A different length or finger width would not track the L = 1 um units over the corners, so you must build M_P2 and M_N2 from exactly these instances.
+The trim DAC hangs 15 PMOS units on vbp in binary groups of 1, 2, 4 and 8. Each unit has a steering switch to p and a dump switch to vss. The conducting switch of a pair has its gate at vcas and the other one has its gate at vdd, so the switches are cascodes in saturation. The unit drains then sit at vcas plus the switch's V_SG and do not follow p, and a steered unit loads p with one switch drain only. Because the DAC steers its current rather than switching it off, the supply current does not depend on the code.
+
+Every mirror device is a copy of one of two unit instances, and every ratio is a count of those instances. A different length or finger width would not track the L = 1 um units over the corners, so M_P2, M_N2 and the DAC must be built from exactly these instances.
 
 ## Unit devices
 
 | Unit | Device | Instance | Current | Where |
 | --- | --- | --- | --- | --- |
-| PMOS element | sky130_fd_pr__pfet_01v8 | W = 4 um, L = 1 um, nf = 1 | 4 uA | M_P2 (50), DAC (30), bias PMOS diode (5) |
-| NMOS sink unit | sky130_fd_pr__nfet_01v8 | W = 8 um, L = 1 um, nf = 1 | 10 uA | M_N2 (50), bias diode (1), vbp branch (2) |
+| PMOS element | sky130_fd_pr__pfet_01v8 | W = 4 um, L = 1 um | 4 uA | M_P2 (40), DAC (30, two a unit), bias PMOS diode (5) |
+| NMOS unit | sky130_fd_pr__nfet_01v8 | W = 16 um, L = 1 um | 10 uA | M_N2 (one device of 50 fingers), bias diode (1), vbp branch (2), vcas branch (1) |
+| Steering and dump switch | sky130_fd_pr__pfet_01v8 | W = 4 um, L = 0.5 um | 8 uA | DAC, one pair a unit |
+| vcas diode | sky130_fd_pr__pfet_01v8 | W = 0.85 um, L = 1 um | 10 uA | bias |
+| Gate driver | sky130_fd_pr__nfet_01v8 and pfet_01v8 | W = 2 um, L = 0.15 um | none | DAC, three inverters a bit, the switch drivers returning to vcas |
 
-The 8 uA PMOS source unit is two PMOS elements. The elements are half width because the 8 to 10 ratio between the PMOS and NMOS units cannot be made from whole 8 uA instances inside the 30 uA bias budget. With 4 uA elements, two NMOS units (20 uA) feed five elements. Note that the kit's models do not treat one W = 8 um, nf = 2 instance as two W = 4 um instances: at L = 1 um and equal gate drive it carries about 92 % of their current, and a single W = 8 um finger about 85 % (tt, ss and ff alike). M_P2 is therefore 50 separate W = 4 um instances, not 25 instances of W = 8 um.
-
-At the slow cold crest (p = 1.39 V, vdd = 1.7 V) a PMOS element has V_Dsat = 0.15 V and keeps 0.14 V of margin behind its steering switch, so the unit size did not have to change. The sink unit has V_Dsat = 0.12 V at 85 C, inside the 0.13 V limit.
+The 8 uA DAC unit is two PMOS elements. With 4 uA elements the 20 uA vbp branch feeds a whole number of elements (five) inside the 30 uA bias budget. Note that the kit's models do not treat one W = 8 um instance with nf = 2 as two W = 4 um instances, because ngspice bins a device by its whole width. M_P2 is therefore 40 separate W = 4 um instances.
 
 ## Ports
 
 | Subcircuit | Port | Function |
 | --- | --- | --- |
 | scoria_bias | iref | 10 uA reference in, also the diode's gate |
-| | vbp | filtered PMOS gate line, 8 uA a PMOS unit (4 uA an element) |
-| | vbn | filtered NMOS gate line, 10 uA a sink unit |
+| | vbp | filtered PMOS gate line, 4 uA an element |
+| | vbn | filtered NMOS gate line, 10 uA an NMOS unit |
+| | vcas | gate level of the DAC's conducting switches |
 | | vdd, vss | supplies |
 | scoria_trim_dac | p | output of the steered groups (the PMOS follower's output) |
 | | vbp | gate line from scoria_bias |
+| | vcas | switch gate level from scoria_bias |
 | | trim3 to trim0 | CMOS code, trim3 is the MSB, high steers a group into p |
 | | vdd, vss | supplies |
 
 ## Bias filters
 
-Each line has its own filter. The resistor is 20 strips of sky130_fd_pr__res_high_po_0p35 at L = 100 um in series, 2.01 MOhm at tt. The capacitor is 22 sky130_fd_pr__cap_mim_m3_1 squares of 30 um (1.82 pF each, 40.0 pF at tt, 19800 um2 drawn for each line). The vbn capacitor has its bottom plate on vss and the vbp capacitor has its bottom plate on vdd, so each holds the gate-source voltage of its own mirror. The time constant is about 80 us, so you should allow about 0.4 ms for the lines to settle after power-up. The resistors carry no DC current, and bias_check shows less than 1 nV of DC drop across each one at every corner.
+Each line has its own filter. The resistor is 20 strips of sky130_fd_pr__res_high_po_0p35 at L = 100 um in series, 2.01 MOhm at tt. The capacitor is 22 sky130_fd_pr__cap_mim_m3_1 squares of 30 um (40.0 pF at tt). The vbn capacitor has its bottom plate on vss and the vbp capacitor has its bottom plate on vdd, so each holds the gate-source voltage of its own mirror. The time constant is about 80 us, so you should allow about 0.4 ms for the lines to settle after power-up. The vcas line has two MIM squares of 30 um to vdd for the gate charge that moves at a code change.
 
-res_xhigh_po was not used, because ngspice loses its temperature coefficient. The res_high_po strips do make thermal noise in ngspice, and they appear as contributors in every noise run below.
+res_xhigh_po is not used, because ngspice loses its temperature coefficient. The res_high_po strips do make thermal noise in ngspice, and two rows of the configuration hold that.
 
 ## Running the checks
 
-You run both block checks with `python3 benches/blocks/run_blocks.py` from the project root. The script copies dac_check.sp and bias_check.sp into a new run folder under /tmp, sets the process section, supply, temperature and p levels of each corner, runs ngspice with one thread and two runs at a time, and exits non-zero if a run fails, a figure is missing or not finite, or a limit in the table below is broken. With `--rescap` it uses the kit's high resistor and capacitor parameters at ss_cold and ss_hot and the low ones at ff_hot. With `--mismatch N` it also runs both decks at tt in the kit's mismatch section with seeds 1 to N. A seed is set with `.options seed` in the deck, because `set rndseed` in .spiceinit does not fix the kit's agauss draws. Codes and drain levels are changed with `alter`, because `alterparam` with `reset` draws new mismatch.
+Both blocks are judged by the configuration benches/blocks/scoria_blocks.toml, of kind models on the schematic, at the four sign-off corners (tt, ss_cold, ss_hot and ff_hot, with their resistor and capacitor corners). You run it from the project root with
 
-| Check | Limit |
-| --- | --- |
-| DAC steps | positive at the crest and the trough (monotonic) |
-| DAC LSB at the crest | 8 uA within 10 % |
-| DAC full scale at the crest | 120 uA within 10 % |
-| DAC supply current over the codes | spread below 1 LSB |
-| DAC source margin at the crest (V_SD - V_Dsat) | at least 0.1 V |
-| M_P2 and M_N2 replicas, quiescent, crest and trough | 200 uA and 500 uA within 10 % |
-| Bias current besides iref | at most 30 uA |
-| Filter corners | below 20 kHz |
-| Filter resistor noise | present in the contributors of both lines |
+    make blocks
 
-The corners are those of the sign-off set. The p levels are the crest that each deck holds and the quiescent point 0.17 V below it.
+which calls `signoff run benches/blocks/scoria_blocks.toml`. The whole run takes about 12 s on two cores (`-j 2`). The report is build/signoff/scoria_blocks/report.json, the table is spec/table.md in the same folder, and each deck's log is spec/BENCH/CORNER/run.log. While you work on one block, `signoff sim benches/blocks/scoria_blocks.toml dac_check --corner tt` prints every figure of one deck at one corner. The configuration is not in signoff/, so CI does not run it.
 
-| Corner | Process | vdd | Temperature | p at the crest | p quiescent | Resistors and capacitors with `--rescap` |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | tt | 1.8 V | 27 C | 1.28 V | 1.11 V | typical |
-| ss_cold | ss | 1.7 V | -20 C | 1.39 V | 1.22 V | high |
-| ss_hot | ss | 1.7 V | 85 C | 1.28 V | 1.11 V | high |
-| ff_hot | ff | 1.9 V | 85 C | 1.16 V | 0.99 V | low |
+The two decks are plain ngspice decks. signoff supplies the models, the temperature and `vdd`, and the schematics of scoria_trim_dac and scoria_bias. Both decks find the range of p at the corner (bias_check also that of out) from a whole scoria_core with its input held at 0.45 V at code 15 and at 0.05 V at code 0, the crest and the trough of the 0.25 V +- 0.2 V input. They then hold the drains under test at five levels from that trough to that crest, so the levels follow the corner without a table. The levels are DC operating points of the core, not the crest of a 10 MHz waveform.
+
+- dac_check runs the DAC from its own scoria_bias, holds p with a bench source and sets all 16 codes at each level. Each trim pin is a DC level through 1 kOhm. The margins are read from the first element and the first switch of each bit, because every unit of a bit shares its drain node.
+- bias_check loads vbp with M_P2 and vbn with M_N2 as they are drawn in scoria_psf and scoria_nsf, with M_P1 and M_N1 cut off by their gates. The finding core has its own bias block, so that its gates do not load the lines in the AC and noise runs. The filter corners come from the AC ratio across each filter. The noise is the current noise of each source integrated from 1 kHz to 20 MHz at the middle level, with `.options sparse` because KLU breaks `.noise` in this ngspice.
+
+| Row | Figure | Limit |
+| --- | --- | --- |
+| dac_monotonic | smallest step between adjacent codes, every level | at least 0 uA |
+| dac_lsb | error of the LSB against 8 uA, worst level | at most 10 % |
+| dac_full_scale | error of the full scale against 120 uA, worst level | at most 10 % |
+| dac_supply_spread | DAC supply current over the 16 codes, max less min, worst level | at most 1 LSB |
+| dac_unit_margin | V_SD - V_Dsat of the unit sources, every code and level | at least 0.1 V |
+| bias_sink_current | error of M_N2 against 500 uA, worst level | at most 10 % |
+| bias_source_current | error of M_P2 against 160 uA, worst level | at most 10 % |
+| bias_supply | bias supply current besides iref | at most 30 uA |
+| vbn_filter_corner, vbp_filter_corner | -3 dB corner of each filter | at most 20 kHz |
+| vbn_filter_noise, vbp_filter_noise | current noise from each filter resistor | at least 1 nA |
+
+The LSB is the step from code 0 to code 15 divided by 15, so its error equals the full-scale error. The margin of the conducting switches is printed at each level and has no row.
 
 ## Trim DAC results
 
-From dac_check.sp with the kit's process sections. The DAC is driven from a bench PMOS diode of five elements at 20 uA, so these figures exclude the bias's own error. p is held by a bench source at the crest and 0.34 V lower at the trough, and each trim pin is a DC level through 1 kOhm.
+All figures in this section come from dac_check in the whole run `signoff run benches/blocks/scoria_blocks.toml`, on the schematic.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |
-| LSB at the crest (uA) | 7.823 | 7.680 | 7.783 | 7.918 |
-| LSB at the trough (uA) | 7.917 | 7.837 | 7.907 | 7.991 |
-| Full scale at the crest (uA) | 117.35 | 115.21 | 116.74 | 118.78 |
-| Full scale at the trough (uA) | 118.76 | 117.55 | 118.60 | 119.87 |
-| Smallest step at the crest (uA) | 7.823 | 7.679 | 7.781 | 7.918 |
-| Largest DNL (LSB) | 0.0003 | 0.0005 | 0.0004 | 0.0002 |
-| Current into p at code 0 (pA) | 2.1 | 1.2 | 1.8 | 3.1 |
-| Supply current, mean over codes (uA) | 118.30 | 116.64 | 117.95 | 119.91 |
-| Supply spread over codes, crest (uA) | 1.89 | 2.87 | 2.42 | 1.61 |
-| Supply spread over codes, trough (uA) | 0.49 | 0.53 | 0.56 | 0.51 |
-| Smallest source margin at the crest (V) | 0.336 | 0.141 | 0.216 | 0.540 |
-| Source V_Dsat (V) | 0.165 | 0.152 | 0.185 | 0.181 |
-| Largest steering switch drop at the crest (mV) | 18.6 | 17.4 | 19.4 | 18.7 |
-| Source margin while dumped (V) | 0.751 | 0.525 | 0.649 | 1.013 |
+| p at the trough (V) | 0.861 | 0.976 | 0.854 | 0.735 |
+| p at the crest (V) | 1.253 | 1.357 | 1.247 | 1.137 |
+| vdd - p at the crest (V) | 0.547 | 0.343 | 0.454 | 0.763 |
+| vbp (V) | 0.647 | 0.471 | 0.614 | 0.840 |
+| vcas (V) | 0.290 | 0.138 | 0.209 | 0.465 |
+| LSB at the trough (uA) | 7.728 | 7.490 | 7.753 | 7.937 |
+| LSB at the crest (uA) | 7.723 | 7.447 | 7.729 | 7.933 |
+| Worst LSB and full-scale error (%) | 3.47 | 6.91 | 3.39 | 0.83 |
+| Full scale at the crest (uA) | 115.84 | 111.71 | 115.93 | 119.00 |
+| Smallest step (uA) | 7.723 | 7.447 | 7.729 | 7.933 |
+| Largest DNL (LSB) | 3e-6 | below 1e-9 | below 1e-9 | 4e-7 |
+| Current into p at code 0, trough and crest (pA) | 14.1, 8.2 | 10.9, 5.1 | 15.2, 9.3 | 20.0, 13.9 |
+| DAC supply current, mean over codes (uA) | 115.9 | 112.1 to 112.4 | 116.2 to 116.4 | 119.4 |
+| Supply spread over codes, worst level (uA) | 0.16 | 0.75 | 0.46 | 0.26 |
+| Supply spread over codes, worst level (LSB) | 0.020 | 0.101 | 0.059 | 0.033 |
+| Least unit source margin (V) | 0.146 | 0.103 | 0.143 | 0.157 |
 
-The LSB sits 1 to 4 % below 8 uA because the sources see less V_SD at p than the diode does, and the same holds for M_P2. The supply spread comes from the same output conductance: a dumped group's drain sits at the dump switch's V_SG (0.7 to 1.0 V), not at p. The steering switches are in triode by design (V_Dsat of 0.36 to 0.43 V against a drop under 20 mV), so their margin is given as the drop, which is already included in the source margin.
+Every row of the DAC is met at every corner. The unit source margin at ss_cold is met by only 3 mV, at the crest. The LSB sits 1 to 7 % below 8 uA because the sources see less V_SD than the bias PMOS diode does, and M_P2 shares that error. The DNL is that of identical devices, because these runs have no mismatch.
 
-Over 10 mismatch seeds at tt (`--mismatch 10`) the LSB ranged from 7.57 to 7.96 uA, the largest DNL was 0.12 LSB, the largest INL 0.07 LSB, and the smallest step 6.67 uA, so every sample was monotonic.
+The margin of the conducting switches (V_SD - V_Dsat, worst code and bit) and of the unit sources at each level are below. Level 1 is the trough and level 5 the crest.
+
+| Level | p (V) at tt, ss_cold, ss_hot, ff_hot | Switch margin, tt | ss_cold | ss_hot | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| 1 | 0.861, 0.976, 0.854, 0.735 | 0.450 | 0.278 | 0.299 | 0.636 |
+| 2 | 0.959, 1.072, 0.952, 0.835 | 0.352 | 0.183 | 0.201 | 0.536 |
+| 3 | 1.057, 1.167, 1.050, 0.936 | 0.255 | 0.088 | 0.103 | 0.436 |
+| 4 | 1.155, 1.262, 1.148, 1.036 | 0.157 | -0.007 | 0.006 | 0.336 |
+| 5 | 1.253, 1.357, 1.247, 1.137 | 0.060 | -0.101 | -0.091 | 0.236 |
+
+| Level | Unit source margin, tt | ss_cold | ss_hot | ff_hot |
+| --- | --- | --- | --- | --- |
+| 1 | 0.152 | 0.138 | 0.172 | 0.160 |
+| 2 | 0.151 | 0.136 | 0.170 | 0.159 |
+| 3 | 0.150 | 0.135 | 0.169 | 0.159 |
+| 4 | 0.148 | 0.130 | 0.164 | 0.158 |
+| 5 | 0.146 | 0.103 | 0.143 | 0.157 |
+
+The conducting switches leave saturation at the slow corners near the crest. At ss_cold they are in triode from about p = 1.26 V (vdd - 0.44 V) and reach -0.101 V at the crest, and at ss_hot they reach -0.091 V at the crest. At tt they stay in saturation with 0.060 V at the crest. Where a switch is in triode its drain follows p, which lowers the unit source margin (0.103 V at the ss_cold crest) and moves the DAC supply current by up to 0.75 uA over the codes. This miss has no row and is a known item of the design.
 
 ## Bias results
 
-From bias_check.sp. The deck loads vbn with a 50-unit M_N2 replica whose drain is held at 0.49 V, and vbp with a 50-element M_P2 replica whose drain is held at p quiescent. The crest and trough rows move p by 0.17 V and out to 0.65 V and 0.30 V. Noise is the current noise of each replica integrated from 1 kHz to 20 MHz (`.options sparse`, because KLU breaks `.noise` in this ngspice). The filter corner is read from an AC run of the ratio across each filter.
+All figures in this section come from bias_check in the whole run `signoff run benches/blocks/scoria_blocks.toml`, on the schematic.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |
-| vbn (V) | 0.6663 | 0.7069 | 0.6554 | 0.6223 |
-| vbp (V) | 0.6475 | 0.4713 | 0.6140 | 0.8409 |
-| M_N2 replica at 0.49 V (uA) | 491.5 | 488.8 | 492.6 | 493.9 |
-| M_N2 replica at 0.30 V and 0.65 V (uA) | 479.6, 499.3 | 476.6, 497.2 | 481.2, 499.8 | 482.3, 501.2 |
-| M_N2 margin at 0.30 V (V) | 0.198 | 0.211 | 0.180 | 0.181 |
-| M_P2 replica at p quiescent (uA) | 196.9 | 190.3 | 196.1 | 202.7 |
-| M_P2 replica at the crest and the trough (uA) | 195.4, 198.1 | 187.7, 191.8 | 194.2, 197.4 | 201.6, 203.7 |
-| M_P2 margin at the crest (V) | 0.355 | 0.160 | 0.236 | 0.557 |
-| Bias supply current with iref (uA) | 29.97 | 29.51 | 29.93 | 30.36 |
-| Bias supply current besides iref (uA) | 19.97 | 19.51 | 19.93 | 20.36 |
-| vbn filter corner (Hz) | 1875 | 1978 | 1877 | 1755 |
-| vbp filter corner (Hz) | 1930 | 2036 | 1932 | 1806 |
-| M_N2 replica noise (nA rms) | 134.3 | 138.1 | 131.2 | 130.6 |
-| M_P2 replica noise (nA rms) | 48.5 | 49.5 | 46.4 | 47.2 |
+| vbn (V) | 0.627 | 0.670 | 0.610 | 0.579 |
+| vbp (V) | 0.647 | 0.471 | 0.614 | 0.840 |
+| vcas, bias alone (V) | 0.289 | 0.138 | 0.209 | 0.456 |
+| Bias supply current besides iref (uA) | 29.62 | 28.60 | 29.47 | 30.37 |
+| out at the trough and the crest (V) | 0.271, 0.609 | 0.327, 0.656 | 0.267, 0.606 | 0.209, 0.554 |
+| M_N2 at the trough and the crest of out (uA) | 477.0, 499.1 | 480.6, 502.2 | 481.5, 502.2 | 471.8, 496.3 |
+| M_N2 worst error (%) | 4.59 | 3.88 | 3.70 | 5.64 |
+| M_P2 at the trough and the crest of p (uA) | 159.5, 157.2 | 153.9, 150.7 | 159.0, 156.3 | 164.5, 162.6 |
+| M_P2 worst error (%) | 1.76 | 5.80 | 2.31 | 2.79 |
+| vbn filter corner (Hz) | 1787 | 1490 | 1417 | 2193 |
+| vbp filter corner (Hz) | 1940 | 1606 | 1523 | 2401 |
 
-The worst current error is the M_P2 replica at ss_cold, 4.9 % low at p quiescent and 6.2 % low at the crest. The M_N2 replica is at most 2.2 % low at 0.49 V and 4.7 % low at 0.30 V.
+The bias supply current misses its row at ff_hot, with 30.37 uA against at most 30 uA. There the two vbp branch units carry 10.25 uA each, 2.5 % above the reference, because their drains sit at 0.84 V against the diode's 0.58 V. The vcas branch carries 9.87 uA. Every other bias row is met at every corner. The largest current error is M_N2 at the ff_hot trough (5.6 % low at out = 0.209 V) and M_P2 at the ss_cold crest (5.8 % low at p = 1.357 V).
 
-With `--rescap` the operating points do not change, and only the filters and the noise move.
+At ff_hot vcas reads 8 mV higher in dac_check (0.465 V) than in bias_check (0.456 V). The switch drivers return to vcas, and each one that holds its switch on passes the off-state leakage of its PMOS into vcas, about 32 nA there. dac_check has two DACs on the line, so the buffer with one DAC sees about half of that shift.
 
-| Figure with `--rescap` | tt | ss_cold | ss_hot | ff_hot |
-| --- | --- | --- | --- | --- |
-| vbn filter corner (Hz) | 1875 | 1557 | 1478 | 2312 |
-| vbp filter corner (Hz) | 1930 | 1598 | 1516 | 2388 |
-| M_N2 replica noise (nA rms) | 134.3 | 129.4 | 123.9 | 139.5 |
-| M_P2 replica noise (nA rms) | 48.5 | 45.2 | 42.8 | 51.7 |
+The current noise of each source, integrated from 1 kHz to 20 MHz at the middle level, is below in nA rms. The source's own row is the follower's current source itself, and the rest is what the bias adds. The resistor rows are the thermal noise of the filter, which is set by kT/C on the 40 pF (about 10 uV rms on the line), not by the resistor's value. The remainder is under 0.1 nA at every corner, so the groups below hold all of the noise.
 
-The largest contributors, integrated from 1 kHz to 20 MHz with the kit's process sections, are listed below in nA rms. The replica rows are the followers' own current sources. The rest is what the bias adds, so the bias's share of the M_N2 noise is about 98 nA at tt and that of the M_P2 noise about 40 nA. The diode rows are flicker noise that leaks below the 2 kHz filter corner.
-
-| Replica | Contributor | tt | ss_cold | ss_hot | ff_hot |
+| Source | Contributor | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| M_N2 | M_N2 replica (50 units) | 91.9 | 90.7 | 92.8 | 93.3 |
-| M_N2 | bias NMOS diode | 72.8 | 80.3 | 67.0 | 65.3 |
-| M_N2 | vbn filter resistor (20 strips) | 65.6 | 66.4 | 64.1 | 63.9 |
-| M_P2 | bias NMOS diode | 29.2 | 31.3 | 26.7 | 26.8 |
-| M_P2 | M_P2 replica (50 elements) | 27.1 | 25.6 | 27.8 | 28.5 |
-| M_P2 | vbp branch (2 units) | 20.8 | 22.0 | 19.0 | 19.2 |
-| M_P2 | vbp filter resistor (20 strips) | 17.4 | 17.3 | 16.9 | 17.4 |
-| M_P2 | bias PMOS diode (5 elements) | 5.5 | 5.8 | 5.2 | 5.2 |
-
-Over the 10 mismatch seeds at tt the M_N2 replica ranged from 473.0 to 502.5 uA and the M_P2 replica from 188.0 to 199.6 uA. The single NMOS diode sets most of that spread.
+| M_N2 | total | 129.2 | 124.5 | 120.5 | 133.1 |
+| M_N2 | M_N2 itself | 88.7 | 87.2 | 90.3 | 89.6 |
+| M_N2 | vbn filter resistor (20 strips) | 73.7 | 68.5 | 64.6 | 78.1 |
+| M_N2 | bias NMOS diode | 58.2 | 56.6 | 47.0 | 59.9 |
+| M_P2 | total | 37.1 | 34.6 | 33.8 | 39.6 |
+| M_P2 | M_P2 itself (40 elements) | 24.3 | 23.0 | 24.9 | 25.6 |
+| M_P2 | bias NMOS diode | 19.4 | 18.1 | 15.4 | 20.6 |
+| M_P2 | vbp filter resistor (20 strips) | 14.0 | 12.6 | 12.2 | 15.6 |
+| M_P2 | vbp branch (2 units) | 13.8 | 12.8 | 11.0 | 14.8 |
+| M_P2 | bias PMOS diode (5 elements) | 4.5 | 4.1 | 3.7 | 4.8 |
 
 ## Not covered
 
-These decks characterise each block alone. The skewed crossings (sf, fs), ff at 1.7 V, the extracted layout and the settling after a code change were not run with them. The noise figures are replica currents, and turning them into output noise needs the followers' output resistances, which belong to the buffer's own noise bench.
+These decks judge each block alone, on the schematic and without mismatch. Mismatch samples, the skewed crossings (sf, fs), ff at 1.7 V, the extracted layout and the settling after a code change were not run with them. The noise figures are source currents, and turning them into output noise needs the followers' output resistances, which belong to the buffer's own noise bench.

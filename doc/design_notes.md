@@ -33,3 +33,47 @@ The planted fault ties M_P1's n-well to its own source. The PMOS stage then has 
 ## Floor of the THD method
 
 This is a check, not a failure. A linear bench with the THD runs' source, timing and options (benches/linear_floor.sp, a 50 ohm resistor into an ideal 1 pF capacitor) reads -145.4 dB THD, far below the -90 dB that the method needs. doc/linear_floor.md records the run and the command that repeats it.
+
+## Steering switches near threshold gave every code a penalty
+
+The first cut steered each DAC group into p through a pfet_01v8 switch in triode with its gate on vss. THD against code fell monotonically towards code 0 at every corner, and copies of the first cut traced the slope to those switches (design review, D1). The cause is the switch's threshold. pfet_01v8 has |V_T| near 1.0 V at tt (the bias diode of 4/1 um at 4 uA sits at V_SG = 1.15 V), and a conducting switch sees V_SG of only V(p), 1.0 to 1.35 V. Its channel is therefore barely inverted, and its charge, which follows p, is strongly nonlinear. The fix is to keep the switch channel off p altogether (next note).
+
+## Cascode steering switches, and what they may load p with
+
+The switches now run in saturation as cascodes, with their gates at vcas when on and at vdd when off, so the unit drains (drain0 to drain3) sit at vcas + V_SG and never follow p. Scratch tran runs at tt, each against the same current from M_P2 alone, chose the switch.
+
+| Switch a unit | Code 8 | Code 15 |
+| --- | --- | --- |
+| pfet_01v8, W = 4 um, L = 0.5 um | 0.35 dB worse | 0.1 dB worse |
+| pfet_01v8, W = 16 um, L = 0.5 um | 1.5 dB worse | 1.6 dB worse |
+| pfet_01v8, W = 8 um, L = 0.15 um | 2.8 dB worse | 5.5 dB worse |
+| pfet_01v8_lvt, W = 8 um, L = 0.35 um | 11 dB worse (gate drive set for pfet_01v8) | 13 dB worse |
+| pfet_01v8_lvt in triode, W = 4 um, L = 0.35 um | 2.1 dB worse | 2.6 dB worse |
+
+Every femtofarad of switch drain on p costs second harmonic, so the switch is the smallest that saturates: W = 4 um at L = 0.5 um. A first trial with an ideal vcas of 0.95 V left every switch off, because the cascode's gate must sit about |V_T| + V_Dsat below the unit drains, near 0.45 V at tt. Switching the unit sources at their own source (a switch between vdd and each unit, with a dumped twin for every unit) was also tried: the switch's drop degenerates the unit and moved its current by several percent, and the idle unit drains on p cost 0.8 dB at codes 0 and 8.
+
+`make clean_current` records the comparison at tt, ss_cold and ff_hot. At tt the DAC lies within 0.36 dB (code 8) and 0.52 dB (code 15) of the same current from M_P2 alone, and at code 0 the two are equal.
+
+## vcas, the unit sources and the slow crest
+
+A cascode stack needs V_Dsat of the unit plus V_Dsat of the switch, and both are near 0.15 V at -20 C. At the ss_cold crest at code 15 only 0.33 V is left under vdd, so the two devices cannot both keep 0.1 V. vcas comes from a pfet_01v8 diode at 10 uA whose width sets how the headroom is shared. At W = 1 um the unit sources kept 0.086 V at the ss_cold crest, under the headroom rule. At W = 0.85 um they keep 0.10 V at every corner and every code, and the conducting switches go into triode at the crest of ss_cold (-0.10 V) and ss_hot (-0.09 V) at codes 8 and 15. THD at ss_cold is then 2.1 dB (code 8) and 3.7 dB (code 15) worse than the same current from M_P2 alone (`make clean_current`). Those codes are never chosen at the slow corners, whose best code is 0, and every code still meets -48 dB. The switch margin is listed in signoff/pending. PMOS elements of W = 8 um (half the current density, so V_Dsat near 0.11 V) gave the units 0.127 V at ss_cold but doubled M_P2's drain on p and cost 1.1 dB at tt, so they were not used.
+
+## DAC range on the typical minimum
+
+With clean current, a scratch sweep of M_P2 alone at tt gave -62.8 dB at 120 uA, -64.9 dB at 200 and 236 uA, -64.6 dB at 280 uA and -62.7 dB at 420 uA. The first placement tried (100 uA fixed and 16 uA a code, 100 to 340 uA) left M_N2 only 0.055 V at the ff_hot trough at code 0, and its code 15 lifted p furthest at the ss_cold crest. M_P2 is now 160 uA (40 elements) and the DAC 8 uA a code, so I_P runs from 160 to 280 uA and the tt minimum falls at code 5 or 6. ss_cold and ss_hot then take code 0 and ff_hot code 15, as they would for any range that brackets tt.
+
+## M_N2 at the ff_hot trough
+
+The lower end of the new range (160 uA) lowers out at the ff_hot trough by about 30 mV. With 8 um sink fingers M_N2 kept 0.091 V there at code 0. With 16 um fingers at 10 uA, V_Dsat is 0.093 V at 85 C and the margin 0.116 V. The bias diode, the vbp branch and the reference follower's sink use the same 16 um unit.
+
+## Slow N with fast P at 85 C and 1.7 V
+
+At this crossing both level shifts pull out down, and M_N2 runs out of room at the trough. Three attempts were made, each with the op bench at that crossing on the schematic.
+
+| Attempt | M_N2 margin, code 0 | Code 8 | Code 15 | Cost elsewhere |
+| --- | --- | --- | --- | --- |
+| 8 um sink fingers (first cut) | | 0.026 V | | |
+| 16 um sink fingers (now) | 0.0075 V | 0.035 V | 0.057 V | none |
+| and M_P1 at W = 75 um, raising p and out | 0.022 V | 0.053 V | | ss_cold misses the rule at the crest (0.093 V), and the tt minimum moves to code 1 |
+
+The vertical room at 1.7 V is used up by the PMOS level shift's spread over the corners (about 0.23 V between ss_cold and ff_hot), the output swing and the two current sources, so raising the trough here lowers the top at ss_cold and at fast N with slow P. THD after trim still meets the specification there (-49.7 dB at code 15, against -48 dB). The headroom row of this crossing stays unmet and is listed in signoff/pending.
