@@ -4,24 +4,24 @@ CONFIG := signoff/scoria_buffer.toml
 PYTHON ?= python3
 TT_BENCHES := tran trim compare ac noise power op
 
-.PHONY: all results test pytest signoff blocks crossings balance plots clean
+.PHONY: all results test pytest signoff blocks crossings balance clean_current plots layout layout_png clean
 
 all: results
 
 # run every bench at the typical corner and print the table
-results:
+results: layout
 	@for bench in $(TT_BENCHES); do \
 		echo "== $$bench (tt)"; \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
 # whole sign-off run, every configuration in signoff/
-signoff:
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "== signoff run $$config"; \
@@ -29,26 +29,46 @@ signoff:
 	done
 
 # shortest benches at the crossings of the ranges, outside CI
-CROSSINGS := ss_cold_rc_low ff_hot_low_supply ff_hot_rc_high slow_n_fast_p fast_n_slow_p
+CROSSINGS := ss_cold_rc_low,ff_hot_low_supply,ff_hot_rc_high,slow_n_fast_p,fast_n_slow_p
 crossings:
-	@for corner in $(CROSSINGS); do \
-		for bench in tran trim op ac; do \
-			echo "== $$bench ($$corner)"; \
-			signoff sim benches/crossings/scoria_crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
-		done; \
+	@for bench in tran trim op ac; do \
+		echo "== $$bench ($(CROSSINGS))"; \
+		signoff sim benches/crossings/scoria_crossings.toml $$bench --corner $(CROSSINGS) \
+			--samples 0 --out build/crossings/$$bench || exit 1; \
 	done
 
 # balance MIM on p at its nominal size and +-30%, outside CI
 balance:
 	bash benches/balance.sh
 
+# trim codes 0, 8 and 15 against the same current from M_P2 alone, outside CI
+clean_current:
+	bash benches/clean_current.sh
+
 # datasheet plots from the last sign-off run
 plots:
 	$(PYTHON) doc/plots.py
 
-# block characterisation decks, outside sign-off
+# trim DAC and bias block checks at the sign-off corners
 blocks:
-	$(PYTHON) benches/blocks/run_blocks.py
+	signoff run signoff/scoria_blocks.toml
+
+# core layout from the Magic scripts, in batch, into build/layout
+layout:
+	@rm -f build/layout/scoria_core.gds
+	@set -e; magic="magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc"; \
+	if [ -f layout/scoria_pmos_array.tcl ]; then \
+		echo "== layout/scoria_pmos_array.tcl"; \
+		rm -f build/layout/scoria_pmos_array.mag build/layout/scoria_pmos_array.gds; \
+		$$magic layout/scoria_pmos_array.tcl </dev/null; \
+	fi; \
+	echo "== layout/scoria_core.tcl"; \
+	$$magic layout/scoria_core.tcl </dev/null
+	@test -s build/layout/scoria_core.gds || { echo "error: build/layout/scoria_core.gds was not written"; exit 1; }
+
+# picture of the core layout for the documents
+layout_png:
+	$${PYTHON_EXE:-python3} doc/layout_png.py
 
 clean:
 	rm -rf build spec

@@ -12,11 +12,11 @@ for side in 11.38 13.63 15.57; do
   cp -r "$root/circuits" "$root/benches" "$root/scoria" "$root/signoff" "$work/"
 
   # place the balance MIM on p in the copy
-  sed -i "s|^\* wire load estimates until the core is drawn|* balance capacitor under trial\nxcbalance p vss sky130_fd_pr__cap_mim_m3_1 w=$side l=$side\n\n&|" "$work/circuits/scoria_core.spice"
+  sed -i "s|^\.ends scoria_core|* balance capacitor under trial\nxcbalance p vss sky130_fd_pr__cap_mim_m3_1 w=$side l=$side\n\n&|" "$work/circuits/scoria_core.spice"
   grep -q xcbalance "$work/circuits/scoria_core.spice" || { echo "balance: MIM not placed" >&2; exit 1; }
 
   echo "balance: MIM of $side um on p" >&2
   # a missed row still prints its figures, so judge the run by its figure line
-  (cd "$work" && signoff sim signoff/scoria_buffer.toml trim --corner tt > trim.log) || true
+  (cd "$work" && signoff sim signoff/scoria_buffer.toml trim --corner tt --schematic > trim.log) || true
   grep "^trim tt" "$work/trim.log" || { echo "balance: no figures, see $work/trim.log" >&2; exit 1; }
 done

@@ -5,7 +5,8 @@ root=$(pwd)
 corners=${CORNERS:-tt ss_cold ff_hot}
 
 for code in 0 8 15; do
-  # copy with the trim code on the tran bench
+  # copy with the trim code on the tran bench, simulated as a schematic because
+  # the copies change circuit files that the drawn core does not follow
   work=$root/build/clean_current/code$code
   rm -rf "$work"
   mkdir -p "$work"
@@ -28,7 +29,7 @@ for code in 0 8 15; do
   # a missed row still prints its figures, so judge each run by its figure line
   for corner in $corners; do
     for copy in "$work" "$reference"; do
-      (cd "$copy" && signoff sim signoff/scoria_buffer.toml tran --corner "$corner" --samples 0 \
+      (cd "$copy" && signoff sim signoff/scoria_buffer.toml tran --corner "$corner" --samples 0 --schematic \
         --out "build/tran_$corner" > "tran_$corner.log") || true
       line=$(grep "^tran $corner" "$copy/tran_$corner.log") \
         || { echo "clean_current: no figures, see $copy/tran_$corner.log" >&2; exit 1; }

@@ -19,6 +19,10 @@ BLOCKS = ("bias", "trim")
 
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
+# The extracted core's devices are renumbered (X0, X1 and on), so each one is
+# named here by its model and nets, as the schematic names it.
+CORE = "scoria_core"
+
 
 class NoiseError(Exception):
     pass
@@ -79,7 +83,46 @@ def device_path(name: str) -> list[str] | None:
     return None
 
 
-def short_name(path: list[str]) -> str:
+def extracted_roles(path: Path) -> dict[str, str]:
+    """Schematic name of each renumbered device of the extracted core, empty for a schematic core."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NoiseError(f"{path} cannot be read ({error})") from None
+    body = re.search(rf"^\.subckt {CORE} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise NoiseError(f"{path} holds no subcircuit {CORE}")
+    roles = {}
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if not fields or not re.fullmatch(r"x\d+", fields[0], re.IGNORECASE):
+            continue
+        name, drain, gate, source, bulk, model = (field.lower() for field in fields[:6])
+        nets = {drain, gate, source}
+        model = model.removeprefix("sky130_fd_pr__")
+        if model == "pfet_01v8_lvt":
+            role = "mp1"
+        elif model == "nfet_01v8_lvt":
+            role = "mn1"
+        elif model == "nfet_01v8" and gate == "vbn":
+            role = "mn2"
+        elif nets == {"vdd"}:
+            role = "trim_dummy" if bulk == "vdd" else "dummy"
+        elif model == "pfet_01v8" and gate == "vbp":
+            role = "mp2" if "p" in nets else "trim_source"
+        elif gate.startswith("xtrim_steer_gate"):
+            role = "trim_steer"
+        elif gate.startswith("xtrim_dump_gate"):
+            role = "trim_dump"
+        else:
+            role = "trim_drive"
+        roles[name] = role
+    return roles
+
+
+def short_name(path: list[str], roles: dict[str, str] | None = None) -> str:
+    if roles and "xcore" in path[:-1] and path[-1] in roles:
+        return roles[path[-1]]
     kept = [part for part in path if part not in TRANSPARENT] or path[-1:]
     words = [part[1:] if part.startswith("x") and len(part) > 1 else part for part in kept]
 
@@ -88,14 +131,15 @@ def short_name(path: list[str]) -> str:
     return re.sub(r"[^a-z0-9_]", "_", "_".join(words))
 
 
-def contributors(totals: dict[str, float]) -> dict[str, float]:
+def contributors(totals: dict[str, float],
+                 roles: dict[str, str] | None = None) -> dict[str, float]:
     """Integrated noise of each device, in V rms, its generators summed in power."""
     power: dict[str, float] = {}
     for name, value in totals.items():
         path = device_path(name)
         if path is None:
             continue
-        device = short_name(path)
+        device = short_name(path, roles)
         power[device] = power.get(device, 0.0) + value ** 2
     return {device: math.sqrt(value) for device, value in power.items()}
 
@@ -119,7 +163,7 @@ def main() -> int:
 
         # group generators by device
         totals = read_totals(folder / "noise_totals.txt")
-        devices = contributors(totals)
+        devices = contributors(totals, extracted_roles(folder / "cells.spice"))
         total = totals["onoise_total"]
         if not total > 0:
             raise NoiseError(f"onoise_total is {total}")

@@ -7,8 +7,9 @@ BITS = 4
 ELEMENTS_PER_UNIT = 2
 OUTPUT = Path(__file__).resolve().parent / "scoria_trim_dac.spice"
 
-SOURCE = ("sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58")
-SWITCH = ("sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58")
+# Junction areas as drawn, where neighbouring fingers share every diffusion
+SOURCE = "sky130_fd_pr__pfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29"
+SWITCH = "sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29"
 DRIVE_N = "sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58"
 DRIVE_P = "sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58"
 

@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-The sign-off corners (tt, ss_cold, ss_hot, ff_hot) do not cover every crossing that the specification's ranges allow. The shortest benches were therefore run once, outside CI, at five more crossings with `make crossings`, which calls `signoff sim` on benches/crossings/scoria_crossings.toml. All figures below come from that run on the schematic, at nominal code 8 for tran and op, and at the best code of the sweep for trim.
+The sign-off corners (tt, ss_cold, ss_hot, ff_hot) do not cover every crossing that the specification's ranges allow. The shortest benches were therefore run once, outside CI, at five more crossings with `make crossings`, which calls `signoff sim` on benches/crossings/scoria_crossings.toml once for each bench, with all five crossings, and keeps each bench's logs in build/crossings/.
 
 Note that the kit's combined library names its skewed sections the other way round from its header for these devices: the section fs gives slow N and fast P, and sf gives fast N and slow P.
 
@@ -14,16 +14,20 @@ Note that the kit's combined library names its skewed sections the other way rou
 
 ## Results
 
-| Crossing | THD, code 8 | THD, best code | Best code | Reach of out | 2 MHz / 20 MHz against 10 MHz | THD at 50 MHz | Least margin | Bandwidth |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold_rc_low | -54.5 dB | -57.3 dB | 0 | 36 mV | 5.3 / 5.0 dB | -44.6 dB | 0.18 V (DAC unit, crest) | 358 MHz |
-| ff_hot_low_supply | -58.3 dB | -59.3 dB | 15 | 48 mV | 2.4 / 3.7 dB | -48.3 dB | 0.11 V (M_N2, trough) | 334 MHz |
-| ff_hot_rc_high | -58.8 dB | -59.6 dB | 15 | 48 mV | 1.1 / 2.4 dB | -50.8 dB | 0.14 V (M_N2, trough) | 336 MHz |
-| slow_n_fast_p | -46.8 dB | -50.2 dB | 15 | 49 mV | 0.0 / 0.1 dB | -49.1 dB | 0.026 V (M_N2, trough) | 319 MHz |
-| fast_n_slow_p | -52.5 dB | -54.9 dB | 0 | 36 mV | 3.3 / 4.3 dB | -43.3 dB | 0.14 V (M_P2, crest) | 356 MHz |
+All figures below come from `make crossings` on the schematic, at nominal code 8 for tran, at the best code of the sweep for trim, and at codes 0, 8 and 15 for op. The least margin is the smallest V_DS - V_Dsat of M_P1, M_P2, M_N1, M_N2 and the DAC's unit sources, and the switch margin that of the DAC's conducting cascode switches.
+
+| Crossing | THD, code 8 | THD, best code | Best code | THD on out, best code | Reach of out | 2 MHz / 20 MHz against 10 MHz | THD at 50 MHz | Least margin | Switch margin | Bandwidth |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold_rc_low | -54.5 dB | -58.8 dB | 0 | -63.8 dB | 40 mV | 5.0 / 4.9 dB | -46.3 dB | 0.104 V (DAC unit, crest, code 15) | -0.104 V | 379 MHz |
+| ff_hot_low_supply | -57.8 dB | -59.5 dB | 15 | -59.8 dB | 53 mV | 0.1 / 0.3 dB | -56.0 dB | 0.092 V (M_N2, trough, code 0) | 0.050 V | 350 MHz |
+| ff_hot_rc_high | -58.5 dB | -59.8 dB | 15 | -59.8 dB | 52 mV | 0.4 / 1.2 dB | -62.0 dB | 0.116 V (M_N2, trough, code 0) | 0.213 V | 350 MHz |
+| slow_n_fast_p | -46.3 dB | -49.7 dB | 15 | -49.6 dB | 54 mV | 0.1 / 0.1 dB | -48.4 dB | 0.008 V (M_N2, trough, code 0) | 0.082 V | 328 MHz |
+| fast_n_slow_p | -51.7 dB | -56.1 dB | 0 | -59.1 dB | 39 mV | 3.0 / 4.1 dB | -44.8 dB | 0.080 V (DAC unit, crest, code 15) | -0.137 V | 379 MHz |
 
 ## Misses
 
-Slow N with fast P, hot and at 1.7 V, is the one crossing where a block stops working as intended. Both level shifts pull out down there, so out reaches 0.147 V at the trough and M_N2 keeps only 26 mV of V_DS above V_Dsat. THD at the nominal code is then -46.8 dB, above the specification's -48 dB. The trim recovers it: code 15 raises out by about 49 mV and gives -50.2 dB, which meets the limit after trim. The 0.1 V headroom rule is still missed there. It cannot be mended by moving the operating point, because ss_cold at the crest and fast N with slow P at the crest leave only 0.08 V and 0.04 V to spare at the top. The case is listed in signoff/pending.
+Slow N with fast P, hot and at 1.7 V, is the crossing where a block stops working as intended. Both level shifts pull out down there, so out reaches 0.10 V at the trough at code 0 and M_N2 keeps only 8 mV of V_DS above V_Dsat (35 mV at code 8). THD at the nominal code is -46.3 dB, above the specification's -48 dB, and the trim recovers it: code 15 raises out by 54 mV and gives -49.7 dB, which meets the limit after trim. Three attempts to raise the trough are recorded in the design notes. Each one takes the room from the crest at ss_cold and at fast N with slow P, because the PMOS level shift's spread over the corners, the swing and the two current sources fill the 1.7 V supply. This crossing is held in CI by signoff/scoria_crossing.toml, whose headroom row is listed in signoff/pending.
 
-The 50 MHz stretch row (-45 dB) is missed at ss_cold_rc_low (-44.6 dB) and fast_n_slow_p (-43.3 dB), as it is at ss_cold. It gates nothing.
+Two more crossings miss the 0.1 V rule at one end of the code range, though THD after trim meets the specification at both. Fast and hot at 1.7 V leaves M_N2 0.092 V at the trough at code 0, the code that is furthest from its best code (15). Fast N with slow P, cold, leaves the DAC's unit sources 0.080 V at the crest at code 15, the code furthest from its best code (0), and there the conducting cascode switches are 0.137 V into triode. Both are listed in signoff/pending.
+
+The 50 MHz stretch row (-45 dB) is missed at fast_n_slow_p (-44.8 dB), as it is at ss_cold. It gates nothing.

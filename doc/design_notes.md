@@ -56,7 +56,7 @@ Every femtofarad of switch drain on p costs second harmonic, so the switch is th
 
 ## vcas, the unit sources and the slow crest
 
-A cascode stack needs V_Dsat of the unit plus V_Dsat of the switch, and both are near 0.15 V at -20 C. At the ss_cold crest at code 15 only 0.33 V is left under vdd, so the two devices cannot both keep 0.1 V. vcas comes from a pfet_01v8 diode at 10 uA whose width sets how the headroom is shared. At W = 1 um the unit sources kept 0.086 V at the ss_cold crest, under the headroom rule. At W = 0.85 um they keep 0.10 V at every corner and every code, and the conducting switches go into triode at the crest of ss_cold (-0.10 V) and ss_hot (-0.09 V) at codes 8 and 15. THD at ss_cold is then 2.1 dB (code 8) and 3.7 dB (code 15) worse than the same current from M_P2 alone (`make clean_current`). Those codes are never chosen at the slow corners, whose best code is 0, and every code still meets -48 dB. The switch margin is listed in signoff/pending. PMOS elements of W = 8 um (half the current density, so V_Dsat near 0.11 V) gave the units 0.127 V at ss_cold but doubled M_P2's drain on p and cost 1.1 dB at tt, so they were not used.
+A cascode stack needs V_Dsat of the unit plus V_Dsat of the switch, and both are near 0.15 V at -20 C. At the ss_cold crest at code 15 only 0.33 V is left under vdd, so the two devices cannot both keep 0.1 V. vcas comes from a pfet_01v8 diode whose current density sets how the headroom is shared. At W = 1 um, L = 1 um and 10 uA the unit sources kept 0.086 V at the ss_cold crest, under the headroom rule. At W = 0.85 um they keep 0.10 V at every corner and every code, and the conducting switches go into triode at the crest of ss_cold (-0.10 V) and ss_hot (-0.09 V) at codes 8 and 15. THD at ss_cold is then 2.1 dB (code 8) and 3.7 dB (code 15) worse than the same current from M_P2 alone (`make clean_current`). Those codes are never chosen at the slow corners, whose best code is 0, and every code still meets -48 dB. The switch margin is listed in signoff/pending. PMOS elements of W = 8 um (half the current density, so V_Dsat near 0.11 V) gave the units 0.127 V at ss_cold but doubled M_P2's drain on p and cost 1.1 dB at tt, so they were not used.
 
 ## DAC range on the typical minimum
 
@@ -77,3 +77,7 @@ At this crossing both level shifts pull out down, and M_N2 runs out of room at t
 | and M_P1 at W = 75 um, raising p and out | 0.022 V | 0.053 V | | ss_cold misses the rule at the crest (0.093 V), and the tt minimum moves to code 1 |
 
 The vertical room at 1.7 V is used up by the PMOS level shift's spread over the corners (about 0.23 V between ss_cold and ff_hot), the output swing and the two current sources, so raising the trough here lowers the top at ss_cold and at fast N with slow P. THD after trim still meets the specification there (-49.7 dB at code 15, against -48 dB). The headroom row of this crossing stays unmet and is listed in signoff/pending.
+
+## Bias current over budget at ff_hot
+
+With the vcas branch at 10 uA the bias drew 30.37 uA besides iref at ff_hot, against the 30 uA of its budget (`make blocks`), because the two vbp branch units run 2.5 % above the reference with their drains at 0.84 V. The vcas branch now takes 5 uA from half a sink unit (W = 8 um) into a diode of W = 0.85 um, L = 2 um, which keeps the diode's current density and vcas. The bias then draws 24.0 to 25.4 uA besides iref over the four corners.
