@@ -20,9 +20,9 @@ for code in 0 8 15; do
   cp -r "$work" "$reference"
   sed -i "s/^\.param code=$code$/.param code=0/" "$reference/benches/tran.sp"
   last=$(grep -c '^xmp2_' "$reference/circuits/scoria_psf.spice")
+  element_line=$(grep "^xmp2_$last " "$reference/circuits/scoria_psf.spice" | cut -d' ' -f2-)
   for element in $(seq $((last + 1)) $((last + 2 * code))); do
-    sed -i "/^xmp2_$last /a xmp2_$element p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58" \
-      "$reference/circuits/scoria_psf.spice"
+    sed -i "/^xmp2_$last /a xmp2_$element $element_line" "$reference/circuits/scoria_psf.spice"
     last=$element
   done
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the lecture-note formulas and the kit's binned model parameters, and reported the faults below, each with its failing case. A second reading of the plan against the specification added S1 and S2. The last column names the test or run that covers each case now, and says so where none does yet.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the lecture-note formulas and the kit's binned model parameters, and reported the faults below, each with its failing case. A second reading of the plan against the specification added S1 and S2. The first cut was then reviewed from its netlists and waveforms (D1 to D7), and the plan as changed after that review once more (E1 to E5). The last column names the test or run that covers each case now, and says so where none does yet. Figures in it come from `make signoff` with the core extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -15,28 +15,28 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R1
      - The PMOS bias trim barely moves the balance of the two body terms. The corners move the PMOS level shift by about 150 mV, the 16 codes by 13 to 39 mV, so the best code sits at an end of the range.
      - high
-     - The balance is set at design time by M_N1's length and the quiescent points, and every THD row is held at every code. The trim's reach is measured and stated. The best code is at an end at every sign-off corner (0 at tt, ss_cold and ss_hot, 15 at ff_hot), and the datasheet says so.
-     - Trim bench at all four corners prints all 16 codes and reach_mv. Codes 0 and 15 both meet -48 dB at every corner (worst -51.8 dB, ss_cold, code 15).
+     - The balance is set at design time by M_N1's length and the quiescent points. The trim's reach is measured and stated. After D1 the tt minimum lies inside the range (code 5), and the best code is 0 at ss_cold and ss_hot and 15 at ff_hot, which the datasheet says.
+     - Trim bench at all four corners prints all 16 codes, both HD2 parts of each and reach_mv (40 to 52 mV). Codes 0 and 15 both meet -48 dB at every corner (worst -50.4 dB, ss_cold, code 15).
    * - R2
      - The headroom table assumed that the PMOS and NMOS level shifts track. They do not, so M_N2 nears triode at the ff_hot trough and M_P2 at the ss_cold crest.
      - high
-     - Headroom worked per corner, M_P1 sized between the two limits (W = 90 um), M_N2 and M_P2 from units with V_Dsat of 0.12 V and 0.15 V. The skewed crossings are run outside CI.
-     - Op bench at the four corners, gated by the project's headroom row (least margin 0.137 V, ff_hot). ``make crossings`` runs ff at 85 C and 1.7 V and both skews. Slow N with fast P misses the 0.1 V rule (0.026 V) and is listed in signoff/pending.
+     - Headroom worked per corner, M_P1 sized between the two limits (W = 90 um), M_N2 and M_P2 from units with V_Dsat near 0.09 V (85 C) and 0.15 V (-20 C). The skewed crossings are run outside CI, and slow N with fast P in CI.
+     - Op bench at the four corners and codes 0, 8 and 15, gated by the project's headroom row (least margin 0.104 V, ss_cold). ``make crossings`` runs ff at 85 C and 1.7 V and both skews (doc/crossings.md). Slow N with fast P misses the 0.1 V rule (see D6).
    * - R3
      - The sampling switch was missing from the THD, flatness and bandwidth budgets.
      - high
      - THD, flatness and bandwidth are read on samp, the MIM's top plate, with the converter's own switch (24 um and 48 um at L = 0.15 um). THD on out is printed too.
-     - Tran and trim benches print thd_db on samp and thd_out_db on out at every corner (tt: -61.8 and -67.7 dB at code 8).
+     - Tran and trim benches print thd_db on samp and thd_out_db on out at every corner (tt: -66.0 and -70.6 dB at code 8).
    * - R4
      - The NMOS follower alone is near -53 dB, so the 8 dB improvement row needs the CCSF near -61 dB at tt.
      - high
      - M_N1's length and finger width are chosen inside one model bin, and M_P1's length balances its body term at tt.
-     - Compare bench prints both THD values: -61.8 dB for the buffer, -51.5 dB for the NMOS follower alone, 10.4 dB of improvement. The hand bench, which prints gamma, 2phiF and the body-term ratio, is not built yet and is listed in signoff/pending.
+     - Compare bench prints both THD values: -66.0 dB for the buffer, -51.3 dB for the NMOS follower alone, 14.7 dB of improvement. The hand bench prints gamma, 2phiF and the body-term ratio at the chosen lengths (0.95 at the nominal point).
    * - R5
      - Bias-mirror flicker noise, multiplied by the mirror ratios, fills the noise row.
      - high
      - One iref diode feeds both lines, and each line is filtered through 2 MOhm of res_high_po into 40 pF, with corners near 2 kHz. Mirror inputs stay at L = 1 um so that they track the units, and the filters remove their flicker.
-     - Noise bench at the four corners prints each device's integrated contribution (worst total 35.2 uVrms at ff_hot, bias 15.4 uVrms at tt).
+     - Noise bench at the four corners prints each device's integrated contribution, on the extracted core too (worst total 34.0 uVrms at ff_hot, bias 13.6 uVrms at tt).
    * - R6
      - The start-up search could not rank the codes with a calibration tone at fs/8, and the model had no trim input.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The balance capacitor on p and what sets flatness.
      - low
      - ``make balance`` placed 0.27, 0.38 and 0.49 pF on p. Each made THD at 10 and 50 MHz worse, so no balance MIM is placed. Flatness is set by the sampling switch and M_P1's gate charge.
-     - Trim bench at tt prints dev_2mhz_db (3.9 dB), dev_20mhz_db (4.6 dB) and thd_50mhz_db (-52.6 dB). ``make balance`` records the three capacitor sizes (doc/design_notes.md).
+     - Trim bench at tt prints dev_2mhz_db (3.0 dB), dev_20mhz_db (4.1 dB) and thd_50mhz_db (-54.6 dB). ``make balance`` records the three capacitor sizes of the first cut (doc/design_notes.md).
    * - S1
      - A search that runs while the mode pin selects the pins steps its own code while the DAC keeps the pin code, so all 16 metrics measure one circuit and an arbitrary code is held. A change of mode during a search spoils it the same way.
      - high
@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At the best code the flat in-phase HD2 is nulled, and what remains rises 6 dB per octave, so THD at 2 MHz can lie more than 6 dB below THD at 10 MHz and fail the flatness row.
      - high
      - M_P1's gate area and the balance at tt were chosen so that the rising terms at 10 MHz stay within about twice the flat remainder. The sampling switch is the converter's own and was not resized.
-     - Trim bench at tt on the schematic: dev_2mhz_db 3.9 dB. At ss_cold and ss_hot, where no flatness row applies, the difference is 6.4 and 9.1 dB (datasheet).
+     - Trim bench at tt on the extracted core: dev_2mhz_db 3.0 dB. At ss_cold and ss_hot, where no flatness row applies, the difference is 5.9 and 6.8 dB (datasheet).
    * - D1
      - The trim never found a minimum, because its triode steering switches added quadrature HD2 with every steered unit (best code at an end at every corner of the first cut).
      - high
      - The steering switches are cascodes in saturation (gates at vcas or vdd), so the unit drains never follow p and a steered unit loads p with one small switch drain. M_P2 carries 160 uA and the DAC 8 uA a code, which places the tt minimum inside the range.
-     - Trim bench at every corner prints the in-phase and quadrature HD2 of every code and edge_codes; the project row trim_centred holds edge_codes at 2 or more at tt (5 on the schematic). ``make clean_current`` compares codes 0, 8 and 15 with the same current from M_P2 alone (tt: 0, 0.36 and 0.52 dB).
+     - Trim bench at every corner prints the in-phase and quadrature HD2 of every code and edge_codes; the project row trim_centred holds edge_codes at 2 or more at tt (5). ``make clean_current`` compares codes 0, 8 and 15 with the same current from M_P2 alone on the schematic (tt: 0, 0.52 and 0.85 dB worse; code 15 is listed in signoff/pending).
    * - D2
      - A static polynomial with a fixed pole gives only the in-phase HD2 and misses the transistors by about 19 dB.
      - high
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The hand analysis is static, while THD at 10 MHz holds a dynamic part too.
      - medium
      - The simulated optimum is the zero crossing of the in-phase HD2 on out at 1 MHz, over an input common-mode sweep of plus and minus 0.2 V, where the quadrature part is near -6e-6.
-     - Hand bench at tt prints both optima, the fits and both HD2 parts at the simulated optimum (optimum_error_mv 12.8 mV against 50 mV on the schematic).
+     - Hand bench at tt prints both optima, the fits and both HD2 parts at the simulated optimum (optimum_error_mv 11.9 mV against 50 mV).
    * - D4
      - A home-made corner runner for the DAC and bias decks sat beside the sign-off.
      - medium
@@ -81,12 +81,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Multi-finger devices bin differently once extracted, which moves the mirror ratios and V_GS.
      - medium
      - Fingers are chosen inside the bin of the whole device (M_N1 8 um at L = 0.6 um, M_N2 16 um at L = 1 um), and every PMOS current element is its own instance.
-     - Op bench prints id_mn1 and id_mn2 at code 8, on the schematic and on the extracted core.
+     - Op bench prints id_mn1 and id_mn2 at code 8 from replicas at the core's own node voltages. At tt the schematic and the extracted core give the same out (0.4430 V), p (1.0613 V) and currents (489.4 uA), so the drawn fingers fall in the schematic's bins.
    * - D6
      - Slow N with fast P, hot, at 1.7 V leaves M_N2 at the edge of triode at the trough.
      - medium
      - Not mended after three recorded attempts (doc/design_notes.md). The vertical room at 1.7 V is used up by the PMOS level shift's spread, the swing and the two current sources. THD after trim meets the specification there.
-     - signoff/scoria_crossing.toml, run in CI, holds THD after trim (met, -49.7 dB) and headroom (missed, 0.0075 V at code 0, listed in signoff/pending).
+     - signoff/scoria_crossing.toml, run in CI, holds THD after trim (met, -49.7 dB) and headroom (missed, 0.0065 V at code 0, listed in signoff/pending).
    * - D7
      - The sampling switch sets THD at ss_cold, and no code of the buffer removes it.
      - low
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The PMOS follower row kept the first cut's fixed current, so the range missed the tt minimum.
      - high
      - M_P2 carries 160 uA and the DAC 8 to 120 uA, 160 to 280 uA in all, with the tt minimum at code 5.
-     - Power bench at codes 0, 8 and 15 (1.45 mW at tt at every code); trim bench's edge_codes at tt.
+     - Power bench at codes 0, 8 and 15 (1.44 mW at tt at every code); trim bench's edge_codes at tt.
    * - E2
      - A pole that depends on the level alone cannot follow the code.
      - high
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The ends of the wider range use up the headroom margin (M_N2 at the ff_hot trough at code 0, M_P2 and the DAC at the ss_cold crest at code 15).
      - medium
      - M_N2 has 16 um fingers (V_Dsat 0.093 V at 85 C), and vcas gives each unit source 0.1 V at every corner and code. The cascode switches enter triode at the slow crest at codes 8 and 15, which is listed.
-     - Op bench at codes 0, 8 and 15 at all four corners, judged by the project's headroom row (0.103 V at ss_cold), and its steer_margin figure (-0.10 V, listed in signoff/pending).
+     - Op bench at codes 0, 8 and 15 at all four corners, judged by the project's headroom row (0.104 V at ss_cold), and its steer_margin figure (-0.105 V at ss_cold, listed in signoff/pending).
    * - E4
      - The whole circuit with its search logic had no run and no time budget.
      - medium
@@ -116,4 +116,4 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The body-term ratio spreads by about 3 over the corners, so the static residual stays near -60 dB at the extreme corners.
      - medium
      - The spread is stated and the -54 dB target is judged at the best code.
-     - Trim bench's in-phase HD2 at every corner and its best-code THD (worst -57.4 dB, ss_cold).
+     - Trim bench's in-phase HD2 at every corner and its best-code THD (worst -57.5 dB, ss_cold).

@@ -7,8 +7,9 @@ The buffer is a cascade-complementary source follower (CCSF). A PMOS follower wh
 ```
            vdd                  vdd                     vdd
             |                    |                       |
-  vbp --> M_P2 (200 uA)     trim DAC (0 to 120 uA)      M_N1 nfet_01v8_lvt
-            |                    |                       |  (gate on p)
+  vbp --> M_P2 (160 uA)     trim DAC (0 to 120 uA,      M_N1 nfet_01v8_lvt
+            |               cascode steering on vcas)   |  (gate on p)
+            |                    |                       |
   in ---> M_P1 pfet_01v8_lvt --- p ----------------------+
           (n-well on vdd,                                |
            drain on vss)                       out <-----+---> switch ---> samp, 1 pF
@@ -20,24 +21,27 @@ The buffer is a cascade-complementary source follower (CCSF). A PMOS follower wh
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/scoria_buffer.toml` on the schematic (the core is not drawn yet, so no figure is extracted), with the trim code stated. The sign-off verdict of this revision is SIGNOFF OPEN, because the rows in [signoff/pending](signoff/pending) are not built yet.
+Every figure below comes from one run of `make signoff` (every configuration in signoff/). The core (both followers, their current sources and the trim DAC) is the extracted layout with wiring capacitance, and the bias block and the reference follower are schematics. The sign-off verdict of this revision is SIGNOFF OPEN, because the rows in [signoff/pending](signoff/pending) are not met or not built yet.
 
 | Row | Limit | Worst figure | Where | Source |
 | --- | --- | --- | --- | --- |
-| THD at 10 MHz, best trim code | at most -48 dB | -56.0 dB | ss_cold, code 0 | schematic |
-| THD at 10 MHz, nominal code 8 | at most -48 dB | -61.8 dB | tt | schematic |
-| Improvement over an NMOS follower alone | at least 8 dB | 10.4 dB | tt | schematic |
-| THD at 2 MHz against 10 MHz | within 6 dB | 3.9 dB | tt, code 0 | schematic |
-| THD at 20 MHz against 10 MHz | within 6 dB | 4.6 dB | tt, code 0 | schematic |
-| -3 dB bandwidth into the load | at least 120 MHz | 315 MHz | ss_hot | schematic |
-| Output noise, 1 kHz to 20 MHz | at most 150 uVrms | 35.2 uVrms | ff_hot | schematic, .noise |
-| Supply power | at most 2 mW | 1.50 mW | tt | schematic |
-| Headroom, least V_DS - V_Dsat (project row) | at least 0.1 V | 0.137 V | ff_hot, M_N2 at the trough | schematic |
-| Mismatch, 30 fixed seeds, code 8 | at most -45 dB | -61.7 dB | tt | schematic |
-| THD at 10 MHz after trim (stretch) | at most -55 dB | -64.7 dB | tt | schematic |
-| THD at 50 MHz after trim (stretch) | at most -45 dB | -43.0 dB, missed | ss_cold | schematic |
+| THD at 10 MHz, best trim code | at most -48 dB | -57.5 dB | ss_cold, code 0 | extracted core |
+| THD at 10 MHz, nominal code 8 | at most -48 dB | -66.0 dB | tt | extracted core |
+| Improvement over an NMOS follower alone | at least 8 dB | 14.7 dB | tt | extracted core, schematic reference |
+| THD at 2 MHz against 10 MHz | within 6 dB | 3.0 dB | tt, code 5 | extracted core |
+| THD at 20 MHz against 10 MHz | within 6 dB | 4.1 dB | tt, code 5 | extracted core |
+| -3 dB bandwidth into the load | at least 120 MHz | 306 MHz | ss_hot | extracted core |
+| Output noise, 1 kHz to 20 MHz | at most 150 uVrms | 34.0 uVrms | ff_hot | extracted core, .noise |
+| Supply power | at most 2 mW | 1.44 mW | tt | extracted core |
+| Mismatch, 30 fixed seeds, code 8 | at most -45 dB | -65.7 dB | tt | extracted core, schematic bias |
+| Hand analysis against the simulated optimum | within 50 mV | 11.9 mV | tt | extracted core |
+| Headroom, least V_DS - V_Dsat (project row) | at least 0.1 V | 0.104 V | ss_cold, DAC unit at the crest | extracted core |
+| Trim minimum inside the range (project row) | at least 2 codes from an end | 5 codes | tt | extracted core |
+| THD at 10 MHz after trim (stretch) | at most -55 dB | -66.1 dB | tt | extracted core |
+| THD at 50 MHz after trim (stretch) | at most -45 dB | -44.6 dB, missed | ss_cold | extracted core |
+| Core area (project row) | at most 4500 um2 | 4109 um2 | | layout |
 
-The Verilog-A model, the hand analysis, the start-up trim search and the core's layout are not built yet. Their rows stand in signoff/pending and are not met.
+The core is clean in DRC (KLayout and Magic) and matches its schematic in LVS. At slow N with fast P, 85 C and 1.7 V, a crossing that signoff/scoria_crossing.toml holds in CI, THD after trim meets -48 dB (-49.7 dB) but M_N2 keeps only 6.5 mV of headroom at the trough at code 0. That row and the DAC's steering switches, which leave saturation at the slow crest, are listed in signoff/pending. The Verilog-A model and the start-up trim search are not built yet, and their rows stand in signoff/pending.
 
 ## Using it
 
@@ -45,12 +49,20 @@ The top level is `.subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 vdd 
 
 ## Commands
 
-You need the tools of this machine kind on PATH: ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off command, which judges every row of the specification.
+You need the tools of this machine kind on PATH: ngspice 45, Magic, KLayout and netgen, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off command, which judges every row of the specification.
 
-- `make` runs every bench at the typical corner and prints its figures.
-- `make test` runs the pytest tests of the measurement code, then `signoff run` on every configuration in signoff/.
+- `make layout` runs the Magic scripts in layout/ and writes the core's GDS into build/layout/.
+- `make` builds the layout and runs every bench of signoff/scoria_buffer.toml at the typical corner.
+- `make test` runs the pytest tests of the measurement code, builds the layout, then runs `signoff run` on every configuration in signoff/.
 
-`make crossings` runs the shortest benches at the crossings of the specification's ranges, outside CI (see [doc/crossings.md](doc/crossings.md)), and `make blocks` runs the trim DAC and bias characterisation decks. CI runs `.ci/run`, which installs what it needs and calls `make test`.
+| Configuration | What it judges |
+| --- | --- |
+| signoff/scoria_buffer.toml | every row of the specification, with the locked limits, on the extracted core |
+| signoff/scoria_core.toml | the drawn core alone: DRC, LVS, its area and its THD, and the planted layout fault |
+| signoff/scoria_blocks.toml | the trim DAC and the bias block on their own benches |
+| signoff/scoria_crossing.toml | the buffer at slow N with fast P, 85 C and 1.7 V |
+
+`make crossings` runs the shortest benches at five more crossings of the specification's ranges, outside CI (see [doc/crossings.md](doc/crossings.md)). `make clean_current` compares trim codes 0, 8 and 15 with the same current from M_P2 alone, and `make balance` places a balance capacitor on p, both outside CI. `make plots` and `make layout_png` redraw the datasheet's pictures from the last run. CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -58,9 +70,10 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | Folder | Contents |
 | --- | --- |
-| circuits/ | SPICE subcircuits, one block a file |
-| benches/ | ngspice decks and their post scripts, the trim sweep command, the crossings configuration |
-| scoria/ | measurement code (coherent-FFT THD) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| circuits/ | SPICE subcircuits, one block a file, and the script that writes the trim DAC |
+| layout/ | Magic Tcl scripts that draw the core |
+| benches/ | ngspice decks and their post scripts, the trim sweep and hand analysis commands, the block decks, the crossings configuration |
+| scoria/ | measurement code (coherent-FFT THD and its HD2 split, the hand analysis's fits) |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, planted faults |
 | doc/ | datasheet, design review, design notes |

@@ -1,6 +1,6 @@
 # Trim DAC and bias distribution
 
-The bias distribution takes the 10 uA reference at iref into one NMOS diode. That diode drives vbn for the NMOS follower's sink through an RC filter. It also drives a two-unit NMOS branch that pulls 20 uA out of a five-element PMOS diode, whose gate is filtered in the same way onto vbp, and a one-unit branch that pulls 10 uA out of a narrow PMOS diode, which makes vcas. The vcas line is decoupled to vdd and not filtered.
+The bias distribution takes the 10 uA reference at iref into one NMOS diode. That diode drives vbn for the NMOS follower's sink through an RC filter. It also drives a two-unit NMOS branch that pulls 20 uA out of a five-element PMOS diode, whose gate is filtered in the same way onto vbp, and half a sink unit that pulls 5 uA out of a narrow PMOS diode, which makes vcas. The vcas line is decoupled to vdd and not filtered.
 
 The trim DAC hangs 15 PMOS units on vbp in binary groups of 1, 2, 4 and 8. Each unit has a steering switch to p and a dump switch to vss. The conducting switch of a pair has its gate at vcas and the other one has its gate at vdd, so the switches are cascodes in saturation. The unit drains then sit at vcas plus the switch's V_SG and do not follow p, and a steered unit loads p with one switch drain only. Because the DAC steers its current rather than switching it off, the supply current does not depend on the code.
 
@@ -11,9 +11,10 @@ Every mirror device is a copy of one of two unit instances, and every ratio is a
 | Unit | Device | Instance | Current | Where |
 | --- | --- | --- | --- | --- |
 | PMOS element | sky130_fd_pr__pfet_01v8 | W = 4 um, L = 1 um | 4 uA | M_P2 (40), DAC (30, two a unit), bias PMOS diode (5) |
-| NMOS unit | sky130_fd_pr__nfet_01v8 | W = 16 um, L = 1 um | 10 uA | M_N2 (one device of 50 fingers), bias diode (1), vbp branch (2), vcas branch (1) |
+| NMOS unit | sky130_fd_pr__nfet_01v8 | W = 16 um, L = 1 um | 10 uA | M_N2 (one device of 50 fingers), bias diode (1), vbp branch (2) |
+| vcas sink | sky130_fd_pr__nfet_01v8 | W = 8 um, L = 1 um | 5 uA | bias |
 | Steering and dump switch | sky130_fd_pr__pfet_01v8 | W = 4 um, L = 0.5 um | 8 uA | DAC, one pair a unit |
-| vcas diode | sky130_fd_pr__pfet_01v8 | W = 0.85 um, L = 1 um | 10 uA | bias |
+| vcas diode | sky130_fd_pr__pfet_01v8 | W = 0.85 um, L = 2 um | 5 uA | bias |
 | Gate driver | sky130_fd_pr__nfet_01v8 and pfet_01v8 | W = 2 um, L = 0.15 um | none | DAC, three inverters a bit, the switch drivers returning to vcas |
 
 The 8 uA DAC unit is two PMOS elements. With 4 uA elements the 20 uA vbp branch feeds a whole number of elements (five) inside the 30 uA bias budget. Note that the kit's models do not treat one W = 8 um instance with nf = 2 as two W = 4 um instances, because ngspice bins a device by its whole width. M_P2 is therefore 40 separate W = 4 um instances.
@@ -41,11 +42,11 @@ res_xhigh_po is not used, because ngspice loses its temperature coefficient. The
 
 ## Running the checks
 
-Both blocks are judged by the configuration benches/blocks/scoria_blocks.toml, of kind models on the schematic, at the four sign-off corners (tt, ss_cold, ss_hot and ff_hot, with their resistor and capacitor corners). You run it from the project root with
+Both blocks are judged by the configuration signoff/scoria_blocks.toml, of kind models on the schematic, at the four sign-off corners (tt, ss_cold, ss_hot and ff_hot, with their resistor and capacitor corners). You run it from the project root with
 
     make blocks
 
-which calls `signoff run benches/blocks/scoria_blocks.toml`. The whole run takes about 12 s on two cores (`-j 2`). The report is build/signoff/scoria_blocks/report.json, the table is spec/table.md in the same folder, and each deck's log is spec/BENCH/CORNER/run.log. While you work on one block, `signoff sim benches/blocks/scoria_blocks.toml dac_check --corner tt` prints every figure of one deck at one corner. The configuration is not in signoff/, so CI does not run it.
+which calls `signoff run signoff/scoria_blocks.toml`. The whole run takes about 12 s on two cores (`-j 2`). The report is build/signoff/scoria_blocks/report.json, the table is spec/table.md in the same folder, and each deck's log is spec/BENCH/CORNER/run.log. While you work on one block, `signoff sim signoff/scoria_blocks.toml dac_check --corner tt` prints every figure of one deck at one corner. CI runs it with the other configurations in signoff/.
 
 The two decks are plain ngspice decks. signoff supplies the models, the temperature and `vdd`, and the schematics of scoria_trim_dac and scoria_bias. Both decks find the range of p at the corner (bias_check also that of out) from a whole scoria_core with its input held at 0.45 V at code 15 and at 0.05 V at code 0, the crest and the trough of the 0.25 V +- 0.2 V input. They then hold the drains under test at five levels from that trough to that crest, so the levels follow the corner without a table. The levels are DC operating points of the core, not the crest of a 10 MHz waveform.
 
@@ -69,59 +70,59 @@ The LSB is the step from code 0 to code 15 divided by 15, so its error equals th
 
 ## Trim DAC results
 
-All figures in this section come from dac_check in the whole run `signoff run benches/blocks/scoria_blocks.toml`, on the schematic.
+All figures in this section come from dac_check in the whole run `signoff run signoff/scoria_blocks.toml`, on the schematic.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |
 | p at the trough (V) | 0.861 | 0.976 | 0.854 | 0.735 |
 | p at the crest (V) | 1.253 | 1.357 | 1.247 | 1.137 |
-| vdd - p at the crest (V) | 0.547 | 0.343 | 0.454 | 0.763 |
+| vdd - p at the crest (V) | 0.547 | 0.343 | 0.453 | 0.763 |
 | vbp (V) | 0.647 | 0.471 | 0.614 | 0.840 |
-| vcas (V) | 0.290 | 0.138 | 0.209 | 0.465 |
-| LSB at the trough (uA) | 7.728 | 7.490 | 7.753 | 7.937 |
-| LSB at the crest (uA) | 7.723 | 7.447 | 7.729 | 7.933 |
-| Worst LSB and full-scale error (%) | 3.47 | 6.91 | 3.39 | 0.83 |
-| Full scale at the crest (uA) | 115.84 | 111.71 | 115.93 | 119.00 |
-| Smallest step (uA) | 7.723 | 7.447 | 7.729 | 7.933 |
-| Largest DNL (LSB) | 3e-6 | below 1e-9 | below 1e-9 | 4e-7 |
-| Current into p at code 0, trough and crest (pA) | 14.1, 8.2 | 10.9, 5.1 | 15.2, 9.3 | 20.0, 13.9 |
-| DAC supply current, mean over codes (uA) | 115.9 | 112.1 to 112.4 | 116.2 to 116.4 | 119.4 |
-| Supply spread over codes, worst level (uA) | 0.16 | 0.75 | 0.46 | 0.26 |
-| Supply spread over codes, worst level (LSB) | 0.020 | 0.101 | 0.059 | 0.033 |
-| Least unit source margin (V) | 0.146 | 0.103 | 0.143 | 0.157 |
+| vcas (V) | 0.272 | 0.134 | 0.191 | 0.446 |
+| LSB at the trough (uA) | 7.741 | 7.493 | 7.765 | 7.950 |
+| LSB at the crest (uA) | 7.736 | 7.450 | 7.737 | 7.947 |
+| Worst LSB and full-scale error (%) | 3.31 | 6.88 | 3.29 | 0.67 |
+| Full scale at the crest (uA) | 116.03 | 111.75 | 116.05 | 119.20 |
+| Smallest step (uA) | 7.736 | 7.450 | 7.737 | 7.947 |
+| Largest DNL (LSB) | below 1e-8 | below 1e-8 | below 1e-8 | below 1e-8 |
+| Current into p at code 0, trough and crest (pA) | 14.1, 8.2 | 10.9, 5.1 | 13.9, 8.0 | 18.7, 12.7 |
+| DAC supply current, mean over codes (uA) | 116.1 | 112.1 to 112.5 | 116.3 to 116.5 | 119.5 to 119.6 |
+| Supply spread over codes, worst level (uA) | 0.15 | 0.76 | 0.50 | 0.27 |
+| Supply spread over codes, worst level (LSB) | 0.019 | 0.102 | 0.064 | 0.034 |
+| Least unit source margin (V) | 0.160 | 0.104 | 0.152 | 0.172 |
 
-Every row of the DAC is met at every corner. The unit source margin at ss_cold is met by only 3 mV, at the crest. The LSB sits 1 to 7 % below 8 uA because the sources see less V_SD than the bias PMOS diode does, and M_P2 shares that error. The DNL is that of identical devices, because these runs have no mismatch.
+Every row of the DAC is met at every corner. The unit source margin at ss_cold is met by only 4 mV, at the crest. The LSB sits 1 to 7 % below 8 uA because the sources see less V_SD than the bias PMOS diode does, and M_P2 shares that error. The DNL is that of identical devices, because these runs have no mismatch.
 
 The margin of the conducting switches (V_SD - V_Dsat, worst code and bit) and of the unit sources at each level are below. Level 1 is the trough and level 5 the crest.
 
 | Level | p (V) at tt, ss_cold, ss_hot, ff_hot | Switch margin, tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| 1 | 0.861, 0.976, 0.854, 0.735 | 0.450 | 0.278 | 0.299 | 0.636 |
-| 2 | 0.959, 1.072, 0.952, 0.835 | 0.352 | 0.183 | 0.201 | 0.536 |
-| 3 | 1.057, 1.167, 1.050, 0.936 | 0.255 | 0.088 | 0.103 | 0.436 |
-| 4 | 1.155, 1.262, 1.148, 1.036 | 0.157 | -0.007 | 0.006 | 0.336 |
-| 5 | 1.253, 1.357, 1.247, 1.137 | 0.060 | -0.101 | -0.091 | 0.236 |
+| 1 | 0.861, 0.976, 0.854, 0.735 | 0.435 | 0.274 | 0.284 | 0.621 |
+| 2 | 0.959, 1.072, 0.952, 0.835 | 0.338 | 0.179 | 0.186 | 0.521 |
+| 3 | 1.057, 1.167, 1.050, 0.936 | 0.240 | 0.084 | 0.088 | 0.420 |
+| 4 | 1.155, 1.262, 1.148, 1.036 | 0.143 | -0.010 | -0.009 | 0.320 |
+| 5 | 1.253, 1.357, 1.247, 1.137 | 0.045 | -0.104 | -0.106 | 0.220 |
 
 | Level | Unit source margin, tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |
-| 1 | 0.152 | 0.138 | 0.172 | 0.160 |
-| 2 | 0.151 | 0.136 | 0.170 | 0.159 |
-| 3 | 0.150 | 0.135 | 0.169 | 0.159 |
-| 4 | 0.148 | 0.130 | 0.164 | 0.158 |
-| 5 | 0.146 | 0.103 | 0.143 | 0.157 |
+| 1 | 0.166 | 0.141 | 0.187 | 0.176 |
+| 2 | 0.165 | 0.140 | 0.185 | 0.175 |
+| 3 | 0.164 | 0.138 | 0.183 | 0.174 |
+| 4 | 0.163 | 0.133 | 0.178 | 0.173 |
+| 5 | 0.160 | 0.104 | 0.152 | 0.172 |
 
-The conducting switches leave saturation at the slow corners near the crest. At ss_cold they are in triode from about p = 1.26 V (vdd - 0.44 V) and reach -0.101 V at the crest, and at ss_hot they reach -0.091 V at the crest. At tt they stay in saturation with 0.060 V at the crest. Where a switch is in triode its drain follows p, which lowers the unit source margin (0.103 V at the ss_cold crest) and moves the DAC supply current by up to 0.75 uA over the codes. This miss has no row and is a known item of the design.
+The conducting switches leave saturation at the slow corners near the crest. At ss_cold they are in triode from about p = 1.26 V (vdd - 0.44 V) and reach -0.104 V at the crest, and at ss_hot they reach -0.106 V at the crest. At tt they stay in saturation with 0.045 V at the crest. Where a switch is in triode its drain follows p, which lowers the unit source margin (0.104 V at the ss_cold crest) and moves the DAC supply current by up to 0.76 uA over the codes. This miss has no row here and is listed in signoff/pending.
 
 ## Bias results
 
-All figures in this section come from bias_check in the whole run `signoff run benches/blocks/scoria_blocks.toml`, on the schematic.
+All figures in this section come from bias_check in the whole run `signoff run signoff/scoria_blocks.toml`, on the schematic.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |
 | vbn (V) | 0.627 | 0.670 | 0.610 | 0.579 |
 | vbp (V) | 0.647 | 0.471 | 0.614 | 0.840 |
-| vcas, bias alone (V) | 0.289 | 0.138 | 0.209 | 0.456 |
-| Bias supply current besides iref (uA) | 29.62 | 28.60 | 29.47 | 30.37 |
+| vcas, bias alone (V) | 0.272 | 0.134 | 0.190 | 0.428 |
+| Bias supply current besides iref (uA) | 24.76 | 23.95 | 24.63 | 25.41 |
 | out at the trough and the crest (V) | 0.271, 0.609 | 0.327, 0.656 | 0.267, 0.606 | 0.209, 0.554 |
 | M_N2 at the trough and the crest of out (uA) | 477.0, 499.1 | 480.6, 502.2 | 481.5, 502.2 | 471.8, 496.3 |
 | M_N2 worst error (%) | 4.59 | 3.88 | 3.70 | 5.64 |
@@ -130,9 +131,9 @@ All figures in this section come from bias_check in the whole run `signoff run b
 | vbn filter corner (Hz) | 1787 | 1490 | 1417 | 2193 |
 | vbp filter corner (Hz) | 1940 | 1606 | 1523 | 2401 |
 
-The bias supply current misses its row at ff_hot, with 30.37 uA against at most 30 uA. There the two vbp branch units carry 10.25 uA each, 2.5 % above the reference, because their drains sit at 0.84 V against the diode's 0.58 V. The vcas branch carries 9.87 uA. Every other bias row is met at every corner. The largest current error is M_N2 at the ff_hot trough (5.6 % low at out = 0.209 V) and M_P2 at the ss_cold crest (5.8 % low at p = 1.357 V).
+Every bias row is met at every corner. The bias supply current is largest at ff_hot (25.41 uA), where the two vbp branch units run 2.5 % above the reference because their drains sit at 0.84 V against the diode's 0.58 V. The largest current error is M_N2 at the ff_hot trough (5.6 % low at out = 0.209 V) and M_P2 at the ss_cold crest (5.8 % low at p = 1.357 V).
 
-At ff_hot vcas reads 8 mV higher in dac_check (0.465 V) than in bias_check (0.456 V). The switch drivers return to vcas, and each one that holds its switch on passes the off-state leakage of its PMOS into vcas, about 32 nA there. dac_check has two DACs on the line, so the buffer with one DAC sees about half of that shift.
+At ff_hot vcas reads 18 mV higher in dac_check (0.446 V) than in bias_check (0.428 V). The switch drivers return to vcas, and each one that holds its switch on passes the off-state leakage of its PMOS into vcas, tens of nA there against the branch's 5 uA. dac_check has two DACs on the line, so the buffer with one DAC sees about half of that shift.
 
 The current noise of each source, integrated from 1 kHz to 20 MHz at the middle level, is below in nA rms. The source's own row is the follower's current source itself, and the rest is what the bias adds. The resistor rows are the thermal noise of the filter, which is set by kT/C on the 40 pF (about 10 uV rms on the line), not by the resistor's value. The remainder is under 0.1 nA at every corner, so the groups below hold all of the noise.
 

@@ -52,7 +52,7 @@ The switches now run in saturation as cascodes, with their gates at vcas when on
 
 Every femtofarad of switch drain on p costs second harmonic, so the switch is the smallest that saturates: W = 4 um at L = 0.5 um. A first trial with an ideal vcas of 0.95 V left every switch off, because the cascode's gate must sit about |V_T| + V_Dsat below the unit drains, near 0.45 V at tt. Switching the unit sources at their own source (a switch between vdd and each unit, with a dumped twin for every unit) was also tried: the switch's drop degenerates the unit and moved its current by several percent, and the idle unit drains on p cost 0.8 dB at codes 0 and 8.
 
-`make clean_current` records the comparison at tt, ss_cold and ff_hot. At tt the DAC lies within 0.36 dB (code 8) and 0.52 dB (code 15) of the same current from M_P2 alone, and at code 0 the two are equal.
+`make clean_current` records the comparison at tt, ss_cold and ff_hot on the schematic. At tt the DAC lies 0.52 dB (code 8) and 0.85 dB (code 15) from the same current from M_P2 alone, and at code 0 the two are equal. At code 15 the difference is mostly in phase (1.6e-4 against 0.5e-4), because at the tt crest the conducting switches keep only 0.045 V above V_Dsat and their drains start to follow p. vcas cannot move to give them more without taking it from the unit sources at ss_cold, which keep only 0.104 V.
 
 ## vcas, the unit sources and the slow crest
 
