@@ -95,19 +95,24 @@ class CascadeTerms:
         return -self.pmos_term / self.nmos_term
 
 
+def checked_curve(x: Sequence[float], y: Sequence[float], minimum: int, names: str,
+                  source: object) -> tuple[np.ndarray, np.ndarray]:
+    """Two equal, finite, one-dimensional arrays of at least minimum points."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise HandError(f"{source}: {names} differ in shape")
+    if len(x) < minimum:
+        raise HandError(f"{source}: {len(x)} points, at least {minimum} needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise HandError(f"{source}: the curve holds a NaN or inf")
+    return x, y
+
+
 def fit_body(vsb: Sequence[float], level: Sequence[float],
              source: object = "sweep") -> BodyFit:
     """Fit offset, gamma and 2phiF to a level-against-V_SB curve."""
-    vsb = np.asarray(vsb, dtype=float)
-    level = np.asarray(level, dtype=float)
-
-    # check the curve
-    if vsb.ndim != 1 or vsb.shape != level.shape:
-        raise HandError(f"{source}: V_SB and level differ in shape")
-    if len(vsb) < MIN_FIT_POINTS:
-        raise HandError(f"{source}: {len(vsb)} points, at least {MIN_FIT_POINTS} needed")
-    if not (np.all(np.isfinite(vsb)) and np.all(np.isfinite(level))):
-        raise HandError(f"{source}: the curve holds a NaN or inf")
+    vsb, level = checked_curve(vsb, level, MIN_FIT_POINTS, "V_SB and level", source)
     if np.ptp(vsb) < 0.1:
         raise HandError(f"{source}: V_SB spans {np.ptp(vsb) * 1e3:.0f} mV, too little "
                         "to separate gamma from 2phiF")
@@ -179,16 +184,7 @@ def predict_optimum(pmos: BodyFit, nmos: BodyFit, vdd: float, low: float,
 def zero_crossing(levels: Sequence[float], values: Sequence[float],
                   source: object = "sweep") -> float:
     """Level at which a sampled curve crosses zero once, by cubic interpolation."""
-    levels = np.asarray(levels, dtype=float)
-    values = np.asarray(values, dtype=float)
-
-    # check the curve
-    if levels.ndim != 1 or levels.shape != values.shape:
-        raise HandError(f"{source}: levels and values differ in shape")
-    if len(levels) < 4:
-        raise HandError(f"{source}: {len(levels)} points, at least 4 needed")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values))):
-        raise HandError(f"{source}: the curve holds a NaN or inf")
+    levels, values = checked_curve(levels, values, 4, "levels and values", source)
     if np.any(np.diff(levels) <= 0):
         raise HandError(f"{source}: levels do not increase")
 
@@ -214,17 +210,21 @@ def zero_crossing(levels: Sequence[float], values: Sequence[float],
     return float(brentq(spline, levels[before], levels[after], xtol=1e-9))
 
 
+def read_text(path: Path) -> str:
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise HandError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise HandError(f"{path}: cannot be read ({error})") from None
+
+
 def read_columns(path: str | Path, names: Sequence[str]) -> dict[str, np.ndarray]:
     """Named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
 
     # read the file
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise HandError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise HandError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
     lines = [(number, line) for number, line in enumerate(text.splitlines(), 1)
              if line.strip()]
     if not lines:
@@ -259,12 +259,7 @@ def read_columns(path: str | Path, names: Sequence[str]) -> dict[str, np.ndarray
 def read_values(path: str | Path, names: Sequence[str]) -> dict[str, float]:
     """Values printed by ngspice as 'name = value' lines."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise HandError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise HandError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
 
     values = {}
     for line in text.splitlines():
