@@ -1,18 +1,7 @@
 # PMOS source array and trim switches
 
-# Build from the project root with
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/scoria_pmos_array.tcl
-# It writes build/layout/scoria_pmos_array.mag and .gds, one flat cell of
-# 26.0 x 58.7 um with its lower-left corner at the origin, so that you can
-# load it with getcell after an addpath. Pins, in um from that corner:
-#   p       metal2  left edge, x 0 to 1, y 18.72 to 19.09
-#   vbp     metal3  top edge, x 11.8 to 12.1
-#   vcas    metal3  bottom edge, x 4.4 to 4.7
-#   trim0   metal3  bottom edge, x 5.7 to 6.0 (trim1 9.6, trim2 13.5, trim3 17.4, each 0.3 wide)
-#   vdd     metal1  top strap, y 57.7 to 58.7, and the n-tap ring
-#   vss     metal1  bottom strap, y 0 to 0.91, and the p-tap ring
-# The run prints these and the probe labels (drain0 to drain3, steer_gate0
-# to steer_gate3) as drawn.
+# The cell is written to build/layout as one flat cell with its lower-left
+# corner at the origin, and layout/scoria_core.tcl reads its pins from there.
 
 # Element map, one letter per pair of elements that share a drain, as seen
 # from above. P is M_P2 (drain p), 0 to 3 are the DAC bits (drain0 to drain3).
