@@ -41,7 +41,7 @@ crossings:
 balance:
 	bash benches/balance.sh
 
-# trim codes 0, 8 and 15 against the same current from M_P2 alone, outside CI
+# trim codes 0 to 15 against the same current from M_P2 alone, outside CI
 clean_current:
 	bash benches/clean_current.sh
 

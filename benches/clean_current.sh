@@ -2,9 +2,9 @@
 # Trim codes against the same current from M_P2 alone
 set -euo pipefail
 root=$(pwd)
-corners=${CORNERS:-tt ss_cold ff_hot}
+corners=${CORNERS:-tt ss_cold ss_hot ff_hot}
 
-for code in 0 8 15; do
+for code in ${CODES:-0 1 2 4 8 15}; do
   # copy with the trim code on the tran bench, simulated as a schematic because
   # the copies change circuit files that the drawn core does not follow
   work=$root/build/clean_current/code$code

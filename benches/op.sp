@@ -4,7 +4,7 @@ scoria buffer headroom at the crest and trough
 .include ../circuits/scoria_bias.spice
 .include environment.inc
 
-* the control block visits codes 0, 8 and 15
+* the control block visits codes 0, 1, 8 and 15
 .param code=8
 
 * the control block moves the DC level over the 0.25 V +- 0.2 V swing
@@ -68,7 +68,7 @@ let level_trough = 0.05
 
 let signal_margin = 10
 let steer_margin = 10
-foreach code 0 8 15
+foreach code 0 1 8 15
   alterparam code=$code
   reset
 

@@ -29,10 +29,10 @@ HEADER = """\
 * vcas + V_SG and never follow p, so a steered unit loads p with one switch
 * drain only. Switches that conduct in triode with their gates on vss put
 * their channel charge on p and added quadrature HD2 with every code.
-* W = 4 um at L = 0.5 um per unit keeps that drain small. The price is a
-* V_Dsat near 0.15 V at -20 C, so at the crest of the slow corners at 1.7 V
-* the conducting switches enter triode, which wider switches would avoid only
-* by loading p more.
+* W = 4 um at L = 0.5 um per unit keeps that drain small. At the crest of
+* the slow corners at 1.7 V, p rises above vcas + |V_T| and the conducting
+* switches enter triode. A wider switch does not move that limit and loads p
+* more, so only a higher vcas with lower-V_Dsat units would.
 """
 
 

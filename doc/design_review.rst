@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the lecture-note formulas and the kit's binned model parameters, and reported the faults below, each with its failing case. A second reading of the plan against the specification added S1 and S2. The first cut was then reviewed from its netlists and waveforms (D1 to D7), and the plan as changed after that review once more (E1 to E5). The last column names the test or run that covers each case now, and says so where none does yet. Figures in it come from `make signoff` with the core extracted, unless a row names another run.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the lecture-note formulas and the kit's binned model parameters, and reported the faults below, each with its failing case. A second reading of the plan against the specification added S1 and S2. The first cut was then reviewed from its netlists and waveforms (D1 to D7), the plan as changed after that review once more (E1 to E5), and the cascode-steered DAC with its vcas line once it was drawn (F1 and F2), by a reviewer who had no part in it and worked from scratch simulations of the extracted core. The last column names the test or run that covers each case now, and says so where none does yet. Figures in it come from `make signoff` with the core extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The headroom table assumed that the PMOS and NMOS level shifts track. They do not, so M_N2 nears triode at the ff_hot trough and M_P2 at the ss_cold crest.
      - high
      - Headroom worked per corner, M_P1 sized between the two limits (W = 90 um), M_N2 and M_P2 from units with V_Dsat near 0.09 V (85 C) and 0.15 V (-20 C). The skewed crossings are run outside CI, and slow N with fast P in CI.
-     - Op bench at the four corners and codes 0, 8 and 15, gated by the project's headroom row (least margin 0.104 V, ss_cold). ``make crossings`` runs ff at 85 C and 1.7 V and both skews (doc/crossings.md). Slow N with fast P misses the 0.1 V rule (see D6).
+     - Op bench at the four corners and codes 0, 1, 8 and 15, gated by the project's headroom row (least margin 0.104 V, ss_cold). ``make crossings`` runs ff at 85 C and 1.7 V and both skews (doc/crossings.md). Slow N with fast P misses the 0.1 V rule (see D6).
    * - R3
      - The sampling switch was missing from the THD, flatness and bandwidth budgets.
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The trim never found a minimum, because its triode steering switches added quadrature HD2 with every steered unit (best code at an end at every corner of the first cut).
      - high
      - The steering switches are cascodes in saturation (gates at vcas or vdd), so the unit drains never follow p and a steered unit loads p with one small switch drain. M_P2 carries 160 uA and the DAC 8 uA a code, which places the tt minimum inside the range.
-     - Trim bench at every corner prints the in-phase and quadrature HD2 of every code and edge_codes; the project row trim_centred holds edge_codes at 2 or more at tt (5). ``make clean_current`` compares codes 0, 8 and 15 with the same current from M_P2 alone on the schematic (tt: 0, 0.52 and 0.85 dB worse; code 15 is listed in signoff/pending).
+     - Trim bench at every corner prints the in-phase and quadrature HD2 of every code and edge_codes; the project row trim_centred holds edge_codes at 2 or more at tt (5). ``make clean_current`` compares codes 0, 1, 2, 4, 8 and 15 at the four corners with the same current from M_P2 alone on the schematic (tt: 0 to 0.85 dB worse; the misses are listed in signoff/pending, see F1).
    * - D2
      - A static polynomial with a fixed pole gives only the in-phase HD2 and misses the transistors by about 19 dB.
      - high
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The ends of the wider range use up the headroom margin (M_N2 at the ff_hot trough at code 0, M_P2 and the DAC at the ss_cold crest at code 15).
      - medium
      - M_N2 has 16 um fingers (V_Dsat 0.093 V at 85 C), and vcas gives each unit source 0.1 V at every corner and code. The cascode switches enter triode at the slow crest at codes 8 and 15, which is listed.
-     - Op bench at codes 0, 8 and 15 at all four corners, judged by the project's headroom row (0.104 V at ss_cold), and its steer_margin figure (-0.105 V at ss_cold, listed in signoff/pending).
+     - Op bench at codes 0, 1, 8 and 15 at all four corners, judged by the project's headroom row (0.104 V at ss_cold), and its steer_margin figure (-0.105 V at ss_cold, listed in signoff/pending).
    * - E4
      - The whole circuit with its search logic had no run and no time budget.
      - medium
@@ -117,3 +117,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - The spread is stated and the -54 dB target is judged at the best code.
      - Trim bench's in-phase HD2 at every corner and its best-code THD (worst -57.5 dB, ss_cold).
+   * - F1
+     - The DAC's cascode switches leave saturation at the crest at ss_cold and ss_hot from code 1 (-0.063 V and -0.053 V) to code 15 (-0.105 V and -0.107 V), not only at codes 8 and 15. At ss_hot code 15 THD on samp is 6.3 dB worse than the same current from M_P2 alone (-52.9 against -59.2 dB), and the THD reach at the slow corners is mostly the DAC's own distortion (3.2 and 3.5 dB with clean current, against 7.1 and 9.7 dB).
+     - medium
+     - None yet. A switch saturates only while p stays below vcas + abs(V_T), whatever its width, and at the ss_cold crest 0.343 V must hold the unit's V_Dsat (0.15 V) and the switch's overdrive (about 0.19 V). vcas would have to rise while the units' V_Dsat falls, or follow p's crest rather than vdd. Wider switches are worse (-48.6 dB at ss_hot code 8 with W = 16 um). Every code still meets the specification's -48 dB at the slow corners, and their best code (0) steers no unit.
+     - Op bench prints the switch margin at codes 0, 1, 8 and 15 (steer_margin). ``make clean_current`` runs codes 0, 1, 2, 4, 8 and 15 at all four corners. Listed in signoff/pending (trim_steer_headroom, trim_clean_current).
+   * - F2
+     - The bias lines take longer to settle after power-up than the 0.4 ms that the block document gave: p is within 1 mV after 0.48 ms (ff_hot) to 0.75 ms (ss_hot), and at 0.4 ms at ss_hot out is still 7.3 mV (2.1 codes) low. This predates the DAC change.
+     - low
+     - The documents state 0.8 ms, and the start-up search must wait that long after power-up (about 64k cycles at 80 MHz) before it ranks codes.
+     - Scratch power-up transients of the extracted core at the four corners. The start-up bench, to be built with the logic, holds the search's start delay against it.

@@ -62,7 +62,7 @@ You need the tools of this machine kind on PATH: ngspice 45, Magic, KLayout and 
 | signoff/scoria_blocks.toml | the trim DAC and the bias block on their own benches |
 | signoff/scoria_crossing.toml | the buffer at slow N with fast P, 85 C and 1.7 V |
 
-`make crossings` runs the shortest benches at five more crossings of the specification's ranges, outside CI (see [doc/crossings.md](doc/crossings.md)). `make clean_current` compares trim codes 0, 8 and 15 with the same current from M_P2 alone, and `make balance` places a balance capacitor on p, both outside CI. `make plots` and `make layout_png` redraw the datasheet's pictures from the last run. CI runs `.ci/run`, which installs what it needs and calls `make test`.
+`make crossings` runs the shortest benches at five more crossings of the specification's ranges, outside CI (see [doc/crossings.md](doc/crossings.md)). `make clean_current` compares trim codes 0, 1, 2, 4, 8 and 15 with the same current from M_P2 alone, and `make balance` places a balance capacitor on p, both outside CI. `make plots` and `make layout_png` redraw the datasheet's pictures from the last run. CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 

@@ -37,11 +37,11 @@ The PMOS stage carries 160 uA from M_P2 and 8 uA a code from the DAC, 160 to 280
 | out step a code | 3.0 mV | 2.7 mV | 3.4 mV | 3.5 mV |
 | Reach in THD, worst code to best | 1.0 dB | 7.1 dB | 9.7 dB | 3.8 dB |
 
-At tt the curve is shallow (1.0 dB over the whole range), because the sampling switch's term does not move with the PMOS current. At codes 8 and 15 the DAC's cascode switches enter triode at the crest at ss_cold and ss_hot, which costs those codes 2 to 4 dB there (signoff/pending). Neither code is the best one at those corners.
+At tt the curve is shallow (1.0 dB over the whole range), because the sampling switch's term does not move with the PMOS current. At ss_cold and ss_hot the DAC's cascode switches enter triode at the crest from code 1 upwards, so the steered codes there carry distortion of the DAC's own: at ss_hot code 15 THD is 6.3 dB worse than the same current from M_P2 alone, and with clean current the reach in THD would be 3.2 dB (ss_cold) and 3.5 dB (ss_hot) rather than the 7.1 and 9.7 dB below (design review, F1, and signoff/pending). The best code at those corners (0) steers no unit, so THD after trim is not affected.
 
 ## Operating point
 
-From the op bench at code 8. The least margin is the smallest V_DS - V_Dsat of M_P1, M_P2, M_N1, M_N2 and the DAC's unit sources over the quiescent point, the crest and the trough, at codes 0, 8 and 15. The switch margin is that of the DAC's conducting cascode switches over the same points.
+From the op bench at code 8. The least margin is the smallest V_DS - V_Dsat of M_P1, M_P2, M_N1, M_N2 and the DAC's unit sources over the quiescent point, the crest and the trough, at codes 0, 1, 8 and 15. The switch margin is that of the DAC's conducting cascode switches over the same points.
 
 | Corner | Process, vdd, temperature | out quiescent | out trough to crest | p quiescent | p crest | Least margin | Switch margin |
 | --- | --- | --- | --- | --- | --- | --- | --- |
