@@ -1,6 +1,5 @@
 """Hand analysis bench of scoria-buffer."""
 
-import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +14,7 @@ from scoria.bench import (BenchError, corner_label, existing, include_lines,  # 
                           run_ngspice, setting, signoff_includes)
 from scoria.hand import (BodyFit, HandError, cascade_terms, fit_body,  # noqa: E402
                          predict_optimum, read_columns, read_values, zero_crossing)
+from scoria.post import print_figures  # noqa: E402
 from scoria.thd import harmonics, read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
@@ -313,16 +313,11 @@ def main() -> int:
         "hd2_in_phase_at_optimum": in_phase_at,
         "hd2_quadrature_at_optimum": quadrature_at,
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            log(f"{name} is {value}")
-            return 1
     log("simulated optimum taken at the zero crossing of the in-phase HD2 on out, "
         f"{TONE_FREQ / 1e6:g} MHz tone")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    status = print_figures(figures, "hand")
     log(f"done in {time.monotonic() - began:.1f} s")
-    return 0
+    return status
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from scoria.bench import (BenchError, corner_label, include_lines, run_ngspice,  # noqa: E402
                           setting, signoff_includes)
+from scoria.post import print_figures  # noqa: E402
 from scoria.thd import best_code, harmonics, read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
@@ -148,13 +149,7 @@ def main() -> int:
         "dev_20mhz_db": abs(checks[20e6].thd_db - best.thd_db),
         "thd_50mhz_db": checks[50e6].thd_db,
     })
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"trim: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, "trim")
 
 
 if __name__ == "__main__":

@@ -50,12 +50,11 @@ def include_lines(includes: list[Path]) -> str:
     return "\n".join(f'.include "{path}"' for path in includes)
 
 
-def run_ngspice(folder: Path, text: str, what: str, stale: tuple[str, ...] = ("*.txt",)) -> float:
+def run_ngspice(folder: Path, text: str, what: str) -> float:
     """Write a deck into its own folder, run ngspice on one thread, return the seconds taken."""
     folder.mkdir(parents=True, exist_ok=True)
-    for pattern in stale:
-        for path in folder.glob(pattern):
-            path.unlink()
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
 
     # The run keeps signoff's start-up file (SPICE_USERINIT_DIR, with the kit's
     # HSPICE compatibility mode), so a .spiceinit of its own must not shadow it.
