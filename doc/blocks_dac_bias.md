@@ -36,7 +36,7 @@ The 8 uA DAC unit is two PMOS elements. With 4 uA elements the 20 uA vbp branch 
 
 ## Bias filters
 
-Each line has its own filter. The resistor is 20 strips of sky130_fd_pr__res_high_po_0p35 at L = 100 um in series, 2.01 MOhm at tt. The capacitor is 22 sky130_fd_pr__cap_mim_m3_1 squares of 30 um (40.0 pF at tt). The vbn capacitor has its bottom plate on vss and the vbp capacitor has its bottom plate on vdd, so each holds the gate-source voltage of its own mirror. The time constant is about 80 us, and you must allow 0.8 ms after power-up before you rank trim codes: in power-up transients of the extracted core (design review, F2) p came within 1 mV of its final level after 0.48 ms at ff_hot and 0.75 ms at ss_hot. The vcas line has two MIM squares of 30 um to vdd for the gate charge that moves at a code change. A code change steps vcas up by 50 to 68 mV, and it is back within 1 mV in about 1 us.
+Each line has its own filter. The resistor is 20 strips of sky130_fd_pr__res_high_po_0p35 at L = 100 um in series, 2.01 MOhm at tt. The capacitor is 22 sky130_fd_pr__cap_mim_m3_1 squares of 30 um (40.0 pF at tt). The vbn capacitor has its bottom plate on vss and the vbp capacitor has its bottom plate on vdd, so each holds the gate-source voltage of its own mirror. The time constant is about 80 us, and you must allow 0.8 ms after power-up before you rank trim codes: in power-up transients of the extracted core (design review, F2) p came within 1 mV of its final level after 0.48 ms at ff_hot and 0.75 ms at ss_hot. The vcas line has two MIM squares of 30 um to vdd for the gate charge that moves at a code change. In the same review's scratch transients, a code change stepped vcas up by 50 to 68 mV, and it was back within 1 mV in about 1 us.
 
 res_xhigh_po is not used, because ngspice loses its temperature coefficient. The res_high_po strips do make thermal noise in ngspice, and two rows of the configuration hold that.
 
