@@ -4,7 +4,7 @@ CONFIG := signoff/scoria_buffer.toml
 PYTHON ?= python3
 TT_BENCHES := tran trim compare ac noise power op
 
-.PHONY: all results test pytest signoff blocks crossings balance clean_current plots layout layout_png clean
+.PHONY: all results test pytest signoff blocks crossings balance clean_current plots layout layout_png clean model model_params
 
 all: results
 
@@ -15,13 +15,13 @@ results: layout
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-test: pytest layout signoff
+test: pytest layout model signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
 # whole sign-off run, every configuration in signoff/
-signoff: layout
+signoff: layout model
 	@set -e; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "== signoff run $$config"; \
@@ -52,6 +52,16 @@ plots:
 # trim DAC and bias block checks at the sign-off corners
 blocks:
 	signoff run signoff/scoria_blocks.toml
+
+# Verilog-A model, compiled by OpenVAF
+model:
+	@mkdir -p build/model
+	openvaf model/scoria_buffer.va -o build/model/scoria_buffer.osdi
+
+# model parameters fitted at tt, kept as the card that the logic bench includes
+model_params: model
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_params
+	cp build/model_params/spec/model/tt/scoria_buffer_tt.mod model/scoria_buffer_tt.mod
 
 # core layout from the Magic scripts, in batch, into build/layout
 layout:

@@ -28,6 +28,11 @@ let peaking_db = vecmax(response) - flat
 echo "gain_db = $&flat"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
+
+* keep the response for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt response
 quit
 .endc
 

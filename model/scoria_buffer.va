@@ -1,0 +1,108 @@
+// scoria-buffer behavioural model
+
+`include "disciplines.vams"
+
+module scoria_buffer_va(in, samp, trim3, trim2, trim1, trim0, vdd, vss);
+    inout in, samp, trim3, trim2, trim1, trim0, vdd, vss;
+    electrical in, samp, trim3, trim2, trim1, trim0, vdd, vss;
+
+    // levels that the polynomials are written about
+    parameter real vin_ref = 0.25;
+    parameter real vout_ref = 0.44;
+
+    // trim pin threshold width, and the conductance that holds samp on its equation
+    parameter real bit_width = 0.02 from (0:inf);
+    parameter real gout = 1e-3 from (0:inf);
+
+    // transfer y(x) = sum of ai x^i, x = V(in) - vin_ref, with ai = ai_0 + ai_1 code + ai_2 code^2
+    parameter real a0_0 = 0.44;
+    parameter real a0_1 = 0.0;
+    parameter real a0_2 = 0.0;
+    parameter real a1_0 = 0.73;
+    parameter real a1_1 = 0.0;
+    parameter real a1_2 = 0.0;
+    parameter real a2_0 = 0.0;
+    parameter real a2_1 = 0.0;
+    parameter real a2_2 = 0.0;
+    parameter real a3_0 = 0.0;
+    parameter real a3_1 = 0.0;
+    parameter real a3_2 = 0.0;
+    parameter real a4_0 = 0.0;
+    parameter real a4_1 = 0.0;
+    parameter real a4_2 = 0.0;
+    parameter real a5_0 = 0.0;
+    parameter real a5_1 = 0.0;
+    parameter real a5_2 = 0.0;
+
+    // time constant tau(u) = sum of ti u^i in s, u = V(samp) - vout_ref
+    parameter real t0_0 = 450e-12;
+    parameter real t0_1 = 0.0;
+    parameter real t0_2 = 0.0;
+    parameter real t1_0 = 0.0;
+    parameter real t1_1 = 0.0;
+    parameter real t1_2 = 0.0;
+    parameter real t2_0 = 0.0;
+    parameter real t2_1 = 0.0;
+    parameter real t2_2 = 0.0;
+    parameter real t3_0 = 0.0;
+    parameter real t3_1 = 0.0;
+    parameter real t3_2 = 0.0;
+
+    // input capacitance cin(x) = sum of ci x^i in F
+    parameter real c0_0 = 95e-15;
+    parameter real c0_1 = 0.0;
+    parameter real c0_2 = 0.0;
+    parameter real c1_0 = 0.0;
+    parameter real c1_1 = 0.0;
+    parameter real c1_2 = 0.0;
+    parameter real c2_0 = 0.0;
+    parameter real c2_1 = 0.0;
+    parameter real c2_2 = 0.0;
+
+    analog function real quadratic;
+        input c0, c1, c2, code;
+        real c0, c1, c2, code;
+        quadratic = c0 + code * (c1 + code * c2);
+    endfunction
+
+    analog function real bit;
+        input level, high, width;
+        real level, high, width;
+        bit = 0.5 * (1.0 + tanh((level - 0.5 * high) / width));
+    endfunction
+
+    real code, x, u, target, tau, cin;
+
+    analog begin
+        // code from the pins, threshold at half the high level
+        code = 8.0 * bit(V(trim3, vss), V(vdd, vss), bit_width)
+             + 4.0 * bit(V(trim2, vss), V(vdd, vss), bit_width)
+             + 2.0 * bit(V(trim1, vss), V(vdd, vss), bit_width)
+             + bit(V(trim0, vss), V(vdd, vss), bit_width);
+
+        x = V(in, vss) - vin_ref;
+        u = V(samp, vss) - vout_ref;
+
+        target = quadratic(a0_0, a0_1, a0_2, code)
+               + x * (quadratic(a1_0, a1_1, a1_2, code)
+               + x * (quadratic(a2_0, a2_1, a2_2, code)
+               + x * (quadratic(a3_0, a3_1, a3_2, code)
+               + x * (quadratic(a4_0, a4_1, a4_2, code)
+               + x * quadratic(a5_0, a5_1, a5_2, code)))));
+
+        tau = quadratic(t0_0, t0_1, t0_2, code)
+            + u * (quadratic(t1_0, t1_1, t1_2, code)
+            + u * (quadratic(t2_0, t2_1, t2_2, code)
+            + u * quadratic(t3_0, t3_1, t3_2, code)));
+
+        cin = quadratic(c0_0, c0_1, c0_2, code)
+            + x * (quadratic(c1_0, c1_1, c1_2, code)
+            + x * quadratic(c2_0, c2_1, c2_2, code));
+
+        // input charge, cin(x) dV(in)/dt
+        I(in, vss) <+ cin * ddt(V(in, vss));
+
+        // pole, tau(u) dV(samp)/dt = y(x) - V(samp)
+        I(samp, vss) <+ gout * (V(samp, vss) - target + tau * ddt(V(samp, vss)));
+    end
+endmodule
