@@ -4,7 +4,7 @@ CONFIG := signoff/scoria_buffer.toml
 PYTHON ?= python3
 TT_BENCHES := tran trim compare ac noise power op
 
-.PHONY: all results test pytest signoff blocks crossings balance clean_current plots layout layout_png clean model model_params
+.PHONY: all results test pytest signoff blocks crossings balance clean_current plots rows layout layout_png clean model model_params
 
 all: results
 
@@ -49,6 +49,10 @@ clean_current:
 plots:
 	$(PYTHON) doc/plots.py
 
+# table of every row at every corner from the last sign-off run, for the datasheet
+rows:
+	$(PYTHON) doc/rows_table.py signoff/scoria_buffer.toml > doc/rows.md
+
 # trim DAC and bias block checks at the sign-off corners
 blocks:
 	signoff run signoff/scoria_blocks.toml
@@ -62,6 +66,11 @@ model:
 model_params: model
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_params
 	cp build/model_params/spec/model/tt/scoria_buffer_tt.mod model/scoria_buffer_tt.mod
+
+# trim search through the OpenROAD flow, by hand, into build/flow
+.PHONY: flow
+flow:
+	env -u SIGNOFF_DIR $(PYTHON) benches/flow.py
 
 # core layout from the Magic scripts, in batch, into build/layout
 layout:

@@ -11,6 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 RUN = Path("build/signoff/scoria_buffer/spec/trim")
+AC_RUN = Path("build/signoff/scoria_buffer/spec/ac")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 FREQUENCIES = (2, 10, 20, 50)
 RESULT = re.compile(r"^trim: code\s+(\d+) at (\d+) MHz: THD (\S+) dB on samp")
@@ -34,6 +35,28 @@ def sweep(corner: str) -> dict[tuple[int, int], float]:
         raise SystemExit(f"plots: {log} lacks a frequency at code {code}")
     results["best"] = code
     return results
+
+
+def response(corner: str) -> tuple[list[float], list[float]]:
+    path = AC_RUN / corner / "response.txt"
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing, run signoff first")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["frequency", "response"]:
+        raise SystemExit(f"plots: {path} does not start with frequency and response")
+    frequencies, levels = [], []
+    for line in lines[1:]:
+        if not line.strip():
+            continue
+        try:
+            frequency, level = (float(value) for value in line.split())
+        except ValueError:
+            raise SystemExit(f"plots: {path} holds an unreadable line '{line.strip()}'") from None
+        frequencies.append(frequency)
+        levels.append(level)
+    if len(frequencies) < 100:
+        raise SystemExit(f"plots: {path} holds only {len(frequencies)} points")
+    return frequencies, levels
 
 
 def main() -> int:
@@ -69,6 +92,24 @@ def main() -> int:
     axis.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig("doc/thd_vs_frequency.png")
+
+    # plot the response on samp at code 8
+    print("plots: doc/ac_response.png", file=sys.stderr)
+    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for corner in CORNERS:
+        frequencies, levels = response(corner)
+        axis.plot([frequency / 1e6 for frequency in frequencies],
+                  [level - levels[0] for level in levels], label=corner)
+    axis.axhline(-3, color="black", linewidth=0.8, linestyle="--", label="-3 dB")
+    axis.set_xscale("log")
+    axis.set_xlim(1, 10e3)
+    axis.set_ylim(-30, 3)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("gain on samp against 1 kHz (dB)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig("doc/ac_response.png")
 
     # print the recorded sweeps for the datasheet
     print("| Code | " + " | ".join(CORNERS) + " |")

@@ -45,15 +45,17 @@ The core is clean in DRC (KLayout and Magic) and matches its schematic in LVS. A
 
 ## Using it
 
-The top level is `.subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 vdd vss` in [circuits/scoria_buffer.spice](circuits/scoria_buffer.spice). Feed 10 uA into iref, drive the trim pins to 0 or vdd, and keep the input at 0.25 V common mode. The datasheet has the ports, the operating point at each corner and the recorded trim sweeps.
+The top level is `.subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 vdd vss` in [circuits/scoria_buffer.spice](circuits/scoria_buffer.spice). Feed 10 uA into iref, drive the trim pins to 0 or vdd, and keep the input at 0.25 V common mode. The trim code comes either from your own pins or from the start-up trim search, `scoria_trim_search` in [logic/rtl/scoria_trim_search.sv](logic/rtl/scoria_trim_search.sv), which runs on the converter's 80 MHz sample clock, reads its 10-bit samples of a calibration tone at 65/512 of the clock and keeps the code with the least second harmonic. A Verilog-A model of the buffer with its load, [model/scoria_buffer.va](model/scoria_buffer.va), takes the trim code as an input and is fitted at tt. The datasheet has the ports, the operating point at each corner, the recorded trim sweeps, the search's interface and timing, and the model's agreement.
 
 ## Commands
 
-You need the tools of this machine kind on PATH: ngspice 45, Magic, KLayout and netgen, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off command, which judges every row of the specification.
+You need the tools of this machine kind on PATH: ngspice 45, Magic, KLayout and netgen, OpenVAF, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off command, which judges every row of the specification.
 
 - `make layout` runs the Magic scripts in layout/ and writes the core's GDS into build/layout/.
-- `make` builds the layout and runs every bench of signoff/scoria_buffer.toml at the typical corner.
-- `make test` runs the pytest tests of the measurement code, builds the layout, then runs `signoff run` on every configuration in signoff/.
+- `make model` compiles the Verilog-A model with OpenVAF into build/model/, and `make model_params` refits its tt parameter card, model/scoria_buffer_tt.mod, from the model bench.
+- `make flow` runs the search logic through the OpenROAD flow by hand, into build/flow/.
+- `make` builds the layout and runs the analog benches of signoff/scoria_buffer.toml at the typical corner.
+- `make test` runs the pytest tests of the measurement code and the logic's Icarus tests, builds the layout and the model, then runs `signoff run` on every configuration in signoff/.
 
 | Configuration | What it judges |
 | --- | --- |
@@ -72,8 +74,10 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | --- | --- |
 | circuits/ | SPICE subcircuits, one block a file, and the script that writes the trim DAC |
 | layout/ | Magic Tcl scripts that draw the core |
-| benches/ | ngspice decks and their post scripts, the trim sweep and hand analysis commands, the block decks, the crossings configuration |
-| scoria/ | measurement code (coherent-FFT THD and its HD2 split, the hand analysis's fits) |
+| benches/ | ngspice decks and their post scripts, the trim sweep, hand analysis, model, logic, start-up and flow commands, the block decks, the crossings configuration |
+| model/ | the Verilog-A model and its fitted tt parameter card |
+| logic/ | the start-up trim search in SystemVerilog, its d_cosim wrapper, its Icarus testbenches and its flow configuration |
+| scoria/ | measurement code (coherent-FFT THD and its HD2 split, the hand analysis's fits, the model fit, the cosimulation decks and the search's arithmetic) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, planted faults |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, and the scripts that draw the plots and the table of rows |

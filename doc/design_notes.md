@@ -92,3 +92,21 @@ The vertical room at 1.7 V is used up by the PMOS level shift's spread over the 
 ## Bias current over budget at ff_hot
 
 With the vcas branch at 10 uA the bias drew 30.37 uA besides iref at ff_hot, against the 30 uA of its budget (`make blocks`), because the two vbp branch units run 2.5 % above the reference with their drains at 0.84 V. The vcas branch now takes 5 uA from half a sink unit (W = 8 um) into a diode of W = 0.85 um, L = 2 um, which keeps the diode's current density and vcas. The bias then draws 24.0 to 25.4 uA besides iref over the four corners.
+
+## Model fitted from DC sweeps and AC runs missed the transistors' HD2
+
+The first model bench fitted the polynomial from DC sweeps of the buffer and the pole from AC runs at DC levels across the swing, as the architecture plans. At tt its HD2 at the best code lay 1.12 dB from the transistors' in the tone, inside the 3 dB of the model row but with the quadrature part about 40% high and the in-phase part about 20% low. Split into its parts, the difference came from the bias line vbn, which sits behind a 2 MOhm, 40 pF filter: in a tone it keeps its charge and follows out through the gate-drain capacitance of M_N2 (by 0.42% of the swing at tt), so the sink current moves with the level; a DC operating point puts vbn back on its diode at every level, and an AC run at a DC level does the same. The model bench now holds eleven input levels from 0 to 0.5 V in one transient for each fitted code, visiting them alternately about 0.25 V so that the filters see the same mean as in the tone, and probes each level with a 5 mV tone at 10 MHz for the local gain and delay. The error at the best code fell to 0.04 dB (model bench at tt on the extracted core, `signoff sim signoff/scoria_buffer.toml model --corner tt`).
+
+## Search reference that restarted with each dwell broke exact ties
+
+The first cut of the search logic advanced its phase accumulator only while a code's samples were being summed, so the reference met the free-running calibration tone at a different phase in each dwell (half a tone period apart for a code wait of 256 clocks). With a flat curve and no dither, equal circuits then gave unequal sums, and the tie rule could not act. The accumulator now runs at every clock from reset, as the tone does, so each dwell of whole tone periods pairs every tone phase with the same reference sign, and equal samples give equal sums. The Icarus testbench runs its tone from time 0 for the same reason, and the logic bench's flat curve returns code 8.
+
+## Pin code for two clocks after reset in the search mode
+
+The logic bench's mode and reset sequences found trim at the pin code for two clocks after reset release while the mode pin selected the search, and then back at code 8 for the power-up wait. The mode synchroniser was reset to the pins mode, so the trim register followed the pins until the mode pin had passed through it. It now resets to the search mode, whose power-up branch holds code 8, so trim leaves code 8 only for the pins and only once the pins mode has been read.
+
+## The search cannot rank the typical curve
+
+At tt the THD-against-code curve is flat: the in-phase HD2 falls and the quadrature HD2 rises with the code, and their magnitude moves by 1.2 dB over the sixteen codes and by under 0.05 dB over codes 2 to 7 (trim bench). Near -67 dB the second harmonic on samp is about 0.04 LSB of the 10-bit converter, against about 0.41 LSB rms of quantization and dither noise a sample. Over a dwell of N samples the sign correlation gathers 0.64 x 0.04 x N of signal against 0.41 x sqrt(N) of noise, a ratio near 1.3 at 512 samples and 7 at 16384. The model bench's curve at tt is as flat (its best code by THD is 3, and codes 0 to 8 lie within 0.22 dB), so the logic bench's model check judges the search's result against the resolution that its own run shows (2.4 dB at 16384 samples, from 200 other dither seeds) rather than against the best code alone, and the datasheet says so.
+
+The start-up bench's dwell of 512 samples gives a 10-bit converter a resolution of about 3 dB at the slow corners. Its first run, with the 10-bit converter, ended 10, 2, 5 and 1 codes from its own best dwell at tt, ss_cold, ss_hot and ff_hot, and put through the search's arithmetic with 200 other dither seeds the same dwells end within one code in only 18%, 60%, 48% and 25% of them. The bench's converter now quantizes at 16 bits, with the logic built for 16-bit samples, so that its ranking is set by the circuit and the logic: with 200 other seeds the same dwells then end within one code in 62%, 100%, 100% and 100% of them. At tt no converter that a dwell can afford ranks codes 0.05 dB apart. (Start-up bench, extracted core; the shares come from each corner's recorded dwells rebuilt from their coherent FFTs.)
