@@ -51,7 +51,7 @@ plots:
 
 # table of every row at every corner from the last sign-off run, for the datasheet
 rows:
-	$(PYTHON) doc/rows_table.py signoff/scoria_buffer.toml > doc/rows.md
+	@$(PYTHON) doc/rows_table.py signoff/scoria_buffer.toml
 
 # trim DAC and bias block checks at the sign-off corners
 blocks:

@@ -40,8 +40,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R6
      - The start-up search could not rank the codes with a calibration tone at fs/8, and the model had no trim input.
      - high
-     - To be built with the logic: tone at (M/N) fs with M odd, sign correlators at twice the tone, I^2 + Q^2 once a code, ties to the code nearest 8, a model with a trim input.
-     - Not built yet. The logic bench with a planted HD2-against-code curve is listed in signoff/pending.
+     - Built: the tone is 65/512 of the 80 MHz clock, the correlators are the signs of the cosine and sine at twice the tone from a phase accumulator that runs at every clock, I^2 + Q^2 is formed once a code over 16384 samples, and a tie goes to the code nearest 8. The model takes the trim code from its pins.
+     - Logic bench (around the model at tt, no corners): a planted curve with 1 dB steps from -58 dB at code 11, at random phases and with seeded dither, returns code 11 (94% of 200 other seeds would); a flat curve without dither returns code 8; the inverted tie rule, planted as a fault, fails it. At tt the model's own curve is flatter than the search's resolution at 16384 samples (2.4 dB), so the search returned code 0 against the curve's best code 3 (0.08 dB of THD); that check is listed in signoff/pending (logic_model_best_code).
    * - R7
      - The balance capacitor on p and what sets flatness.
      - low
@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - S1
      - A search that runs while the mode pin selects the pins steps its own code while the DAC keeps the pin code, so all 16 metrics measure one circuit and an arbitrary code is held. A change of mode during a search spoils it the same way.
      - high
-     - To be built with the logic: the search runs only while the mode selects it, starts anew on each entry to that mode, and discards an interrupted search.
-     - Not built yet. The logic bench must run the pins-then-search sequence and a mode change in mid-search. Listed in signoff/pending.
+     - Built: the mode pin passes a two-stage synchroniser; with the pins selected, trim follows them and done stays low; each entry to the search starts at code 0 and discards what an earlier search had ranked; reset in mid-search holds code 8 and waits the power-up delay again.
+     - Logic bench: pins then search, a mode change in mid-search and a reset in mid-search, each judged from the trim and done levels of its run and from the code returned against a stale minimum planted before the break. The Icarus testbench runs the same sequences.
    * - S2
      - At the best code the flat in-phase HD2 is nulled, and what remains rises 6 dB per octave, so THD at 2 MHz can lie more than 6 dB below THD at 10 MHz and fail the flatness row.
      - high
@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - D2
      - A static polynomial with a fixed pole gives only the in-phase HD2 and misses the transistors by about 19 dB.
      - high
-     - To be built with the model: a pole whose frequency depends on the output level.
-     - Not built yet. The model bench is listed in signoff/pending (scoria_buffer:spec:model_hd2).
+     - Built: the model's output follows a fifth-order polynomial of the input through a pole whose time constant is a cubic in the output level, with the input's own charge, each coefficient quadratic in the code. The fit holds levels in a transient rather than taking DC sweeps and AC runs, because the bias line vbn follows out in a tone (Design notes, "Model fitted from DC sweeps and AC runs missed the transistors' HD2").
+     - Model bench at tt on the extracted core: model_hd2 prints 0.04 dB at the best code (5), with the in-phase and quadrature HD2 of model and transistors. The half-width reference diode, planted as a fault, doubles the bias currents, moves the model's pole and fails the power row.
    * - D3
      - The hand analysis is static, while THD at 10 MHz holds a dynamic part too.
      - medium
@@ -100,8 +100,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - E2
      - A pole that depends on the level alone cannot follow the code.
      - high
-     - To be built with the model: pole coefficients that depend on the code.
-     - Not built yet. The model bench at the tt best code and codes 0 and 15 is listed in signoff/pending.
+     - Built: the pole's coefficients, like the polynomial's, are fitted at codes 0, 3, 6, 9, 12 and 15 and interpolated by a quadratic in the code.
+     - Model bench at tt prints the error at codes 0 and 15 too (0.29 and 0.03 dB), and the model's best code by THD (3) lies two codes from the transistors' on a curve that moves 0.05 dB over codes 2 to 7.
    * - E3
      - The ends of the wider range use up the headroom margin (M_N2 at the ff_hot trough at code 0, M_P2 and the DAC at the ss_cold crest at code 15).
      - medium
@@ -110,8 +110,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - E4
      - The whole circuit with its search logic had no run and no time budget.
      - medium
-     - To be built with the logic: a start-up bench with a short dwell a code, at every corner.
-     - Not built yet. Listed in signoff/pending with the logic.
+     - Built: the start-up bench runs the core and bias as transistors with the search logic through d_cosim at every corner, with 512 samples a code. At that dwell a 10-bit converter ranks codes to only about 3 dB near -60 dB, so the bench's converter quantizes at 16 bits (Design notes, "The search cannot rank the typical curve"). The full 16384-sample search runs on the model in the logic bench.
+     - Start-up bench at the four corners, held by the project row startup_code: it ends 1, 0, 0 and 0 codes from its own best dwell (tt, ss_cold, ss_hot, ff_hot). At tt the dwells' HD2 moves 0.08 dB over codes 2 to 7 and the row is met by this run's seed; with 200 other dither seeds the same dwells end within one code in 66% of them. The four corners run side by side in about 20 minutes.
    * - E5
      - The body-term ratio spreads by about 3 over the corners, so the static residual stays near -60 dB at the extreme corners.
      - medium
@@ -126,4 +126,4 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The bias lines take longer to settle after power-up than the 0.4 ms that the block document gave: p is within 1 mV after 0.48 ms (ff_hot) to 0.75 ms (ss_hot), and at 0.4 ms at ss_hot out is still 7.3 mV (2.1 codes) low. This predates the DAC change.
      - low
      - The documents state 0.8 ms, and the start-up search must wait that long after power-up (about 64k cycles at 80 MHz) before it ranks codes.
-     - Scratch power-up transients of the extracted core at the four corners. The start-up bench, to be built with the logic, holds the search's start delay against it.
+     - Settle bench at the four corners: vbp, vbn and vcas stay within 1 mV of their final values after 0.47 ms (ff_hot) to 0.74 ms (ss_hot), held by the project row bias_ready at 0.8 ms, under the search's power-up wait of 65536 clocks (0.82 ms).

@@ -2,8 +2,8 @@
 
 Reads the rows and limits from the configuration and the files that it
 includes, and the figures from spec/values.csv of the last `signoff run` of that
-configuration, and prints the table. doc/rows.md is this script's output for
-signoff/scoria_buffer.toml (`make rows`).
+configuration, and prints the table. The datasheet's table of rows is this
+script's output for signoff/scoria_buffer.toml (`make rows`).
 """
 
 import csv
@@ -12,7 +12,11 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-VIEWS = {"schematic": "S", "extracted": "E", "model": "M"}
+# Figures and benches that come from the Verilog-A model, the logic or a
+# schematic reference. Every other bench of the configuration simulates the
+# buffer, whose core is drawn.
+FIGURE_VIEWS = {"logic.unknown_outputs": "RTL", "compare.improvement_db": "E and S"}
+BENCH_VIEWS = {"model": "M and E", "logic": "M", "flow": "L"}
 
 
 def specs(config: Path) -> list[dict]:
@@ -25,11 +29,13 @@ def specs(config: Path) -> list[dict]:
     return found + data.get("spec", [])
 
 
-def view(netlist: str) -> str:
-    for word, letter in VIEWS.items():
-        if word in netlist.lower():
-            return letter
-    raise SystemExit(f"rows: netlist '{netlist}' names no schematic, extracted layout or model")
+def view(row: dict, drawn: bool) -> str:
+    if row["figure"] in FIGURE_VIEWS:
+        return FIGURE_VIEWS[row["figure"]]
+    bench = row["figure"].split(".")[0]
+    if bench in BENCH_VIEWS:
+        return BENCH_VIEWS[bench]
+    return "E" if drawn else "S"
 
 
 def limit(row: dict) -> str:
@@ -45,6 +51,7 @@ def limit(row: dict) -> str:
 def main() -> int:
     config = Path(sys.argv[1] if len(sys.argv) > 1 else "signoff/scoria_buffer.toml")
     name = config.stem
+    drawn = any("layout" in cell for cell in tomllib.loads(config.read_text()).get("cell", []))
     values_path = Path("build/signoff") / name / "spec" / "values.csv"
     if not values_path.is_file():
         raise SystemExit(f"rows: {values_path} is missing, run signoff first")
@@ -54,7 +61,7 @@ def main() -> int:
         raise SystemExit(f"rows: {values_path} does not hold row, where, value, unit, netlist")
 
     # gather each row's figures by corner; mismatch samples keep their worst
-    figures: dict[str, dict[str, list[tuple[float, str]]]] = {}
+    figures: dict[str, dict[str, list[float]]] = {}
     for record in records:
         corner = record["where"].split()[0].split("/")[0].rstrip(",")
         try:
@@ -62,11 +69,10 @@ def main() -> int:
         except ValueError:
             raise SystemExit(f"rows: unreadable value '{record['value']}' of "
                              f"{record['row']}") from None
-        figures.setdefault(record["row"], {}).setdefault(corner, []).append(
-            (value, view(record["netlist"])))
+        figures.setdefault(record["row"], {}).setdefault(corner, []).append(value)
 
-    print("| Row | Limit | " + " | ".join(CORNERS) + " |")
-    print("|---" * (len(CORNERS) + 2) + "|")
+    print("| Row | Limit | View | " + " | ".join(CORNERS) + " |")
+    print("|---" * (len(CORNERS) + 3) + "|")
     for row in specs(config):
         found = figures.get(row["name"], {})
         cells = []
@@ -76,14 +82,11 @@ def main() -> int:
                 cells.append("")
                 continue
             worst = (max if "max" in row else min)(values)
-            more = f" ({len(values)} runs, worst)" if len(values) > 1 else ""
-            cells.append(f"{worst[0]:.4g} {worst[1]}{more}")
+            more = f", worst of {len(values)}" if len(values) > 1 else ""
+            cells.append(f"{worst:.4g}{more}")
         if not any(cells):
             cells[0] = "not run"
-        print(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " |")
-    print()
-    print("Views: E extracted core (the bias and the reference follower as schematics), "
-          "S schematic, M Verilog-A model.")
+        print(f"| {row['name']} | {limit(row)} | {view(row, drawn)} | " + " | ".join(cells) + " |")
     return 0
 
 

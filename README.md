@@ -21,7 +21,7 @@ The buffer is a cascade-complementary source follower (CCSF). A PMOS follower wh
 
 ## Results
 
-Every figure below comes from one run of `make signoff` (every configuration in signoff/). The core (both followers, their current sources and the trim DAC) is the extracted layout with wiring capacitance, and the bias block and the reference follower are schematics. The sign-off verdict of this revision is SIGNOFF OPEN, because the rows in [signoff/pending](signoff/pending) are not met or not built yet.
+Every figure below comes from one run of `make signoff` (every configuration in signoff/) on revision 84f1f1c of 2026-12-25, the same run as the datasheet's. The core (both followers, their current sources and the trim DAC) is the extracted layout with wiring capacitance, and the bias block and the reference follower are schematics. In that run signoff/scoria_buffer.toml, signoff/scoria_core.toml and signoff/scoria_blocks.toml end in SIGNOFF PASS, and signoff/scoria_crossing.toml ends in SIGNOFF OPEN, because its headroom row stands unmet in [signoff/pending](signoff/pending) after three recorded attempts. The whole run takes about 34 minutes on 8 cores, most of it the four whole-circuit start-up runs (about 20 minutes side by side) and the logic bench around the model with its planted fault (about 9 minutes each).
 
 | Row | Limit | Worst figure | Where | Source |
 | --- | --- | --- | --- | --- |
@@ -35,13 +35,20 @@ Every figure below comes from one run of `make signoff` (every configuration in 
 | Supply power | at most 2 mW | 1.44 mW | tt | extracted core |
 | Mismatch, 30 fixed seeds, code 8 | at most -45 dB | -65.7 dB | tt | extracted core, schematic bias |
 | Hand analysis against the simulated optimum | within 50 mV | 11.9 mV | tt | extracted core |
+| Model HD2 at 10 MHz against the transistors | within 3 dB | 0.04 dB | tt, code 5 | Verilog-A model against the extracted core |
+| Failures of the trim search's bench | none | 0 of 6 checks | tt | search logic around the model |
+| Outputs unknown after reset | none | 0 | | search logic in Icarus |
+| Setup and hold slack at 80 MHz, 5% derate | at least 0 ns | +2.58 ns and +0.12 ns | slow and fast corners | routed search logic, OpenROAD flow |
+| Routing violations | none | 0 | | routed search logic |
+| Start-up search against its own best dwell (project row) | within 1 code | 1 code | tt | extracted core with the search logic |
+| Bias lines within 1 mV after power-up (project row) | at most 0.8 ms | 0.74 ms | ss_hot | extracted core |
 | Headroom, least V_DS - V_Dsat (project row) | at least 0.1 V | 0.104 V | ss_cold, DAC unit at the crest | extracted core |
 | Trim minimum inside the range (project row) | at least 2 codes from an end | 5 codes | tt | extracted core |
 | THD at 10 MHz after trim (stretch) | at most -55 dB | -66.1 dB | tt | extracted core |
 | THD at 50 MHz after trim (stretch) | at most -45 dB | -44.6 dB, missed | ss_cold | extracted core |
 | Core area (project row) | at most 4500 um2 | 4109 um2 | | layout |
 
-The core is clean in DRC (KLayout and Magic) and matches its schematic in LVS. At slow N with fast P, 85 C and 1.7 V, a crossing that signoff/scoria_crossing.toml holds in CI, THD after trim meets -48 dB (-49.7 dB) but M_N2 keeps only 6.5 mV of headroom at the trough at code 0. That row and the DAC's steering switches, which leave saturation at the slow crest, are listed in signoff/pending. The Verilog-A model and the start-up trim search are not built yet, and their rows stand in signoff/pending.
+The core is clean in DRC (KLayout and Magic) and matches its schematic in LVS. At slow N with fast P, 85 C and 1.7 V, a crossing that signoff/scoria_crossing.toml holds in CI, THD after trim meets -48 dB (-49.7 dB) but M_N2 keeps only 6.5 mV of headroom at the trough at code 0. That row and the DAC's steering switches, which leave saturation at the slow crest, are listed in signoff/pending. The typical THD-against-code curve is flat (1.2 dB over all codes), flatter than the start-up search can rank with a 10-bit converter, so at tt the search returns one of several codes within a fraction of a dB of the best; the datasheet gives the search's resolution, and signoff/pending says how the logic bench judges it.
 
 ## Using it
 
@@ -59,12 +66,12 @@ You need the tools of this machine kind on PATH: ngspice 45, Magic, KLayout and 
 
 | Configuration | What it judges |
 | --- | --- |
-| signoff/scoria_buffer.toml | every row of the specification, with the locked limits, on the extracted core |
+| signoff/scoria_buffer.toml | every row of the specification, with the locked limits, on the extracted core, the Verilog-A model and the search logic, and the project rows for headroom, the trim range, the start-up search and the power-up time |
 | signoff/scoria_core.toml | the drawn core alone: DRC, LVS, its area and its THD, and the planted layout fault |
 | signoff/scoria_blocks.toml | the trim DAC and the bias block on their own benches |
 | signoff/scoria_crossing.toml | the buffer at slow N with fast P, 85 C and 1.7 V |
 
-`make crossings` runs the shortest benches at five more crossings of the specification's ranges, outside CI (see [doc/crossings.md](doc/crossings.md)). `make clean_current` compares trim codes 0, 1, 2, 4, 8 and 15 with the same current from M_P2 alone, and `make balance` places a balance capacitor on p, both outside CI. `make plots` and `make layout_png` redraw the datasheet's pictures from the last run. CI runs `.ci/run`, which installs what it needs and calls `make test`.
+`make crossings` runs the shortest benches at five more crossings of the specification's ranges, outside CI (see [doc/crossings.md](doc/crossings.md)). `make clean_current` compares trim codes 0, 1, 2, 4, 8 and 15 with the same current from M_P2 alone, and `make balance` places a balance capacitor on p, both outside CI. `make plots` and `make layout_png` redraw the datasheet's pictures, and `make rows` prints its table of rows, from the last run. CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
