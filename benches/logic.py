@@ -62,8 +62,9 @@ SEQUENCE_STEP_DB = 3.0
 STALE_HD2_DB = -52.0
 BIT_WIDTH = 0.02
 
-# Clocks from a mode or pin change to trim (two synchroniser stages, the trim
-# register and the bridges), and the slack allowed on each code's wait and dwell.
+# Clocks from a mode or pin change to trim (two synchroniser stages, a third
+# stage for the pins to agree, the trim register and the bridges), and the slack
+# allowed on each code's wait and dwell.
 LATENCY_CLOCKS = 4
 DWELL_SLACK_CLOCKS = 4
 # clocks of the reset synchroniser, which delay the first pin code after release

@@ -16,8 +16,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {sample[*] search t
 set_input_delay -max [expr {0.3 * $period}] -clock clk [get_ports {sample[*]}]
 set_input_delay -min 0.0 -clock clk [get_ports {sample[*]}]
 
-# Pins and reset change at any time and pass through synchronisers or a register
-# that only the pins mode reads, so they keep a bound on setup and no hold check.
+# Pins and reset change at any time and pass through synchronisers, so they keep
+# a bound on setup and no hold check.
 set_max_delay -ignore_clock_latency $period -from [get_ports {search trim_pins[*] rst_n}]
 set_false_path -hold -from [get_ports {search trim_pins[*] rst_n}]
 

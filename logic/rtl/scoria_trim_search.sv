@@ -79,6 +79,16 @@ module scoria_trim_search #(
         else          mode_pipe <= {mode_pipe[0], search};
     assign searching = mode_pipe[1];
 
+    // synchronise the trim pins; trim takes them only once two samples agree, so
+    // that bits which change on either side of an edge never reach the DAC apart
+    logic [3:0] pins_meta, pins_sync, pins_last;
+    logic       pins_steady;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) {pins_meta, pins_sync, pins_last} <= {3{NOMINAL_CODE}};
+        else          {pins_meta, pins_sync, pins_last} <= {trim_pins, pins_meta, pins_sync};
+    assign pins_steady = pins_sync == pins_last;
+
     // sequence
     logic [3:0] candidate;
     logic       squaring, rotating, deciding, settled, dwelt, finished, restart;
@@ -112,7 +122,8 @@ module scoria_trim_search #(
             done  <= 1'b0;
         end else if (!searching) begin
             state <= IDLE;
-            trim  <= trim_pins;
+            if (pins_steady)
+                trim <= pins_sync;
             done  <= 1'b0;
         end else if (!powered) begin
             trim <= NOMINAL_CODE;

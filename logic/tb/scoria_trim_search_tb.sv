@@ -138,8 +138,20 @@ module scoria_trim_search_tb;
         restart(1'b0);
         check(trim === 4'd5 && done === 1'b0, "pins after power-up");
         trim_pins = 4'd12;
-        tick(3);
+        tick(4);
         check(trim === 4'd12, "pins followed");
+
+        // move the pins from 7 to 8 with bit 3 late across an edge
+        trim_pins = 4'd7;
+        tick(6);
+        #11.4 trim_pins[2:0] = 3'd0;
+        #0.2  trim_pins[3] = 1'b1;
+        #0.8;
+        repeat (8) begin
+            check(trim === 4'd7 || trim === 4'd8, "no code between pin codes 7 and 8");
+            tick();
+        end
+        check(trim === 4'd8, "pins followed across a skewed change");
 
         // search from the pins, planted minima
         trim_pins = 4'd5;

@@ -203,9 +203,9 @@ logic/rtl/scoria_trim_search.sv, module scoria_trim_search, synthesisable System
 | clk | input | the converter's sample clock, 80 MHz |
 | rst_n | input | reset, asserted at once, released through two registers |
 | search | input | 1: the code comes from the search; 0: from trim_pins. Passes two registers. |
-| trim_pins[3:0] | input | the code while search is low |
+| trim_pins[3:0] | input | the code while search is low; passes two registers and is taken once two samples agree |
 | sample[9:0] | input | the converter's output, offset binary, registered on the rising edge |
-| trim[3:0] | output | to trim3 to trim0 of the buffer; code 8 in reset and through the power-up wait |
+| trim[3:0] | output | to trim3 to trim0 of the buffer; code 8 in reset, and through the power-up wait while search is high |
 | done | output | high while a finished search holds its result |
 
 | Parameter | Value | Meaning |
@@ -216,7 +216,7 @@ logic/rtl/scoria_trim_search.sv, module scoria_trim_search, synthesisable System
 | POWER_UP_WAIT | 65536 | clocks from reset release before the first code, 0.82 ms |
 | CODE_WAIT | 256 | clocks after each code change before its samples count, 3.2 us |
 
-With search high, the logic waits POWER_UP_WAIT clocks after reset (once), then applies codes 0 to 15 in turn. For each code it waits CODE_WAIT clocks, then sums 16384 samples against the signs of the cosine and sine at twice the tone, and forms I^2 + Q^2 bit-serially during the next code's wait. It keeps the code with the smallest value, sends a tie to the code nearer 8 (the lower one at equal distance), raises done and holds the result. From reset release a search takes about 331,900 clocks, 4.15 ms. Taking search low hands trim to the pins within three clocks and drops done; taking it high again starts a new search from code 0 without the power-up wait, and a search broken off by the pin or by reset is discarded.
+With search high, the logic waits POWER_UP_WAIT clocks after reset (once), then applies codes 0 to 15 in turn. For each code it waits CODE_WAIT clocks, then sums 16384 samples against the signs of the cosine and sine at twice the tone, and forms I^2 + Q^2 bit-serially during the next code's wait. It keeps the code with the smallest value, sends a tie to the code nearer 8 (the lower one at equal distance), raises done and holds the result. From reset release a search takes about 331,900 clocks, 4.15 ms. Taking search low hands trim to the pins within three clocks and drops done, and with search low a change of the pins reaches trim within four clocks, with no code between the old and the new one; taking it high again starts a new search from code 0 without the power-up wait, and a search broken off by the pin or by reset is discarded.
 
 **Resolution.** The search ranks codes by their second harmonic, and the 10-bit converter's quantization noise limits how finely. In the logic bench at tt, over 200 other dither seeds, the search's HD2 estimate at the model's best code has a standard deviation of 14.0% of its value at 16384 samples, so two codes are ranked right 19 times in 20 only if their HD2 differs by 2.4 dB. The typical curve is flatter than that (THD within 1.2 dB over all codes, model and transistors alike), so at tt the search returns any of several codes within a fraction of a dB of the best; the model's search returned code 0 against its curve's best code 3. At the slow and fast corners, where the curves are steeper, the start-up bench's dwells put through the same arithmetic at 16384 samples and 10 bits end within one code of the best in 99% (ss_cold), 98% (ss_hot) and 74% (ff_hot) of 200 dither seeds, and at tt in 31%.
 
