@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the lecture-note formulas and the kit's binned model parameters, and reported the faults below, each with its failing case. A second reading of the plan against the specification added S1 and S2. The first cut was then reviewed from its netlists and waveforms (D1 to D7), the plan as changed after that review once more (E1 to E5), and the cascode-steered DAC with its vcas line once it was drawn (F1 and F2), by a reviewer who had no part in it and worked from scratch simulations of the extracted core. The last column names the test or run that covers each case now, and says so where none does yet. Figures in it come from `make signoff` with the core extracted, unless a row names another run.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the lecture-note formulas and the kit's binned model parameters, and reported the faults below, each with its failing case. A second reading of the plan against the specification added S1 and S2. The first cut was then reviewed from its netlists and waveforms (D1 to D7), the plan as changed after that review once more (E1 to E5), and the cascode-steered DAC with its vcas line once it was drawn (F1 and F2), by a reviewer who had no part in it and worked from scratch simulations of the extracted core. The landing of the start-up search, its benches and its flow was read by one more reviewer with no part in it, who worked from the sources, the recorded logs and Icarus testbenches of its own, including an exact reference of the squaring and comparison (G1 to G3). The last column names the test or run that covers each case now, and says so where none does yet. Figures in it come from `make signoff` with the core extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The whole circuit with its search logic had no run and no time budget.
      - medium
      - Built: the start-up bench runs the core and bias as transistors with the search logic through d_cosim at every corner, with 512 samples a code. At that dwell a 10-bit converter ranks codes to only about 3 dB near -60 dB, so the bench's converter quantizes at 16 bits (Design notes, "The search cannot rank the typical curve"). The full 16384-sample search runs on the model in the logic bench.
-     - Start-up bench at the four corners, held by the project row startup_code: it ends 1, 0, 0 and 0 codes from its own best dwell (tt, ss_cold, ss_hot, ff_hot). At tt the dwells' HD2 moves 0.08 dB over codes 2 to 7 and the row is met by this run's seed; with 200 other dither seeds the same dwells end within one code in 66% of them. The four corners run side by side in about 20 minutes.
+     - Start-up bench at the four corners, held by the project row startup_code: it ends 1, 0, 0 and 0 codes from its own best dwell (tt, ss_cold, ss_hot, ff_hot). At tt the dwells' HD2 moves 0.08 dB over codes 2 to 7 and the row is met by this run's seed; with 200 other dither seeds the same dwells end within one code in 66% of them. The four corners run side by side in 18 to 23 minutes.
    * - E5
      - The body-term ratio spreads by about 3 over the corners, so the static residual stays near -60 dB at the extreme corners.
      - medium
@@ -127,3 +127,18 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - The documents state 0.8 ms, and the start-up search must wait that long after power-up (about 64k cycles at 80 MHz) before it ranks codes.
      - Settle bench at the four corners: vbp, vbn and vcas stay within 1 mV of their final values after 0.47 ms (ff_hot) to 0.74 ms (ss_hot), held by the project row bias_ready at 0.8 ms, under the search's power-up wait of 65536 clocks (0.82 ms).
+   * - G1
+     - The trim pins were registered straight into trim, which drives the DAC. A change from 7 to 8 with bits 2 to 0 arriving 0.1 ns before a clock edge and bit 3 0.1 ns after it held code 0 for a whole clock, and a pin edge could leave a trim register metastable.
+     - low
+     - The pins pass two registers, and trim takes them only once two samples agree, so a skewed change moves trim from the old code to the new one directly, within four clocks.
+     - The Icarus testbench moves the pins from 7 to 8 with bit 3 late across an edge and fails on any code in between; the logic bench's pins-then-search case holds trim at each pin code.
+   * - G2
+     - The datasheet said trim holds code 8 through the power-up wait, which is true only with search high. With the pins selected, trim follows them two clocks after reset.
+     - low
+     - The port table says so.
+     - Logic bench, pins-then-search case: trim at pin codes 3 and 12 during the power-up wait.
+   * - G3
+     - The architecture gives the whole-circuit start-up run as a few minutes a corner and CI as about 15 minutes. The start-up bench takes 18 to 23 minutes a corner for 130 us, and the whole run 34 to 38 minutes.
+     - low
+     - None in the project, whose documents give the recorded times. The architecture is not the project's to edit, and the difference stands in signoff/pending.
+     - Start-up bench logs its simulated time at each corner; the README gives the time of the whole run.

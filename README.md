@@ -21,7 +21,7 @@ The buffer is a cascade-complementary source follower (CCSF). A PMOS follower wh
 
 ## Results
 
-Every figure below comes from one run of `make signoff` (every configuration in signoff/) on revision 84f1f1c of 2026-12-25, the same run as the datasheet's. The core (both followers, their current sources and the trim DAC) is the extracted layout with wiring capacitance, and the bias block and the reference follower are schematics. In that run signoff/scoria_buffer.toml, signoff/scoria_core.toml and signoff/scoria_blocks.toml end in SIGNOFF PASS, and signoff/scoria_crossing.toml ends in SIGNOFF OPEN, because its headroom row stands unmet in [signoff/pending](signoff/pending) after three recorded attempts. The whole run takes about 34 minutes on 8 cores, most of it the four whole-circuit start-up runs (about 20 minutes side by side) and the logic bench around the model with its planted fault (about 9 minutes each).
+Every figure below comes from one run of `make signoff` (every configuration in signoff/) on revision 319aa5f of 2026-12-25, the same run as the datasheet's. The core (both followers, their current sources and the trim DAC) is the extracted layout with wiring capacitance, and the bias block and the reference follower are schematics. In that run signoff/scoria_buffer.toml, signoff/scoria_core.toml and signoff/scoria_blocks.toml end in SIGNOFF PASS, and signoff/scoria_crossing.toml ends in SIGNOFF OPEN, because its headroom row stands unmet in [signoff/pending](signoff/pending) after three recorded attempts. The whole run takes 34 to 38 minutes on 8 cores, most of it the four whole-circuit start-up runs (18 to 23 minutes side by side) and the logic bench around the model with its planted fault (about 9 minutes each).
 
 | Row | Limit | Worst figure | Where | Source |
 | --- | --- | --- | --- | --- |
@@ -38,7 +38,7 @@ Every figure below comes from one run of `make signoff` (every configuration in 
 | Model HD2 at 10 MHz against the transistors | within 3 dB | 0.04 dB | tt, code 5 | Verilog-A model against the extracted core |
 | Failures of the trim search's bench | none | 0 of 6 checks | tt | search logic around the model |
 | Outputs unknown after reset | none | 0 | | search logic in Icarus |
-| Setup and hold slack at 80 MHz, 5% derate | at least 0 ns | +2.58 ns and +0.12 ns | slow and fast corners | routed search logic, OpenROAD flow |
+| Setup and hold slack at 80 MHz, 5% derate | at least 0 ns | +2.33 ns and +0.08 ns | slow and fast corners | routed search logic, OpenROAD flow |
 | Routing violations | none | 0 | | routed search logic |
 | Start-up search against its own best dwell (project row) | within 1 code | 1 code | tt | extracted core with the search logic |
 | Bias lines within 1 mV after power-up (project row) | at most 0.8 ms | 0.74 ms | ss_hot | extracted core |

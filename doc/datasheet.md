@@ -2,7 +2,7 @@
 
 scoria-buffer is a unity-gain buffer for SKY130 at 1.8 V that drives the 1 pF sampling capacitor of a SAR ADC. It is a cascade-complementary source follower: a PMOS follower with its n-well on vdd is followed by an NMOS follower on the p-substrate, and the second harmonics that the body effect gives the two stages cancel. A 4-bit current DAC trims the PMOS stage's bias.
 
-Unless a line says otherwise, every figure here comes from one run of `make signoff` (every configuration in signoff/) on revision 84f1f1c of 2026-12-25, named below the sign-off run. In that run the core (both followers, their current sources and the trim DAC) is the extracted layout, with wiring capacitance and no wire resistance, and the bias block and the reference follower are schematics with estimated wire loads. Figures from the Verilog-A model say so; they come from the model and logic benches.
+Unless a line says otherwise, every figure here comes from one run of `make signoff` (every configuration in signoff/) on revision 319aa5f of 2026-12-25, named below the sign-off run. In that run the core (both followers, their current sources and the trim DAC) is the extracted layout, with wiring capacitance and no wire resistance, and the bias block and the reference follower are schematics with estimated wire loads. Figures from the Verilog-A model say so; they come from the model and logic benches.
 
 ## Quick start
 
@@ -51,8 +51,8 @@ Each figure of the sign-off run, worst over its runs at that corner (the mismatc
 | hand_optimum | at most 50 mV | E | 11.91 |  |  |  |
 | logic_bench | at most 0 count | M | 0 |  |  |  |
 | logic_reset | at most 0 count | RTL | 0 |  |  |  |
-| flow_setup | at least 0 ns | L | 2.577 |  |  |  |
-| flow_hold | at least 0 ns | L | 0.1222 |  |  |  |
+| flow_setup | at least 0 ns | L | 2.328 |  |  |  |
+| flow_hold | at least 0 ns | L | 0.08473 |  |  |  |
 | flow_routing | at most 0 count | L | 0 |  |  |  |
 | thd_typical_stretch | at most -55 dB (stretch) | E | -66.12 |  |  |  |
 | thd_50mhz_stretch | at most -45 dB (stretch) | E | -54.56 | -44.64 | -49.65 | -65.34 |
@@ -237,7 +237,7 @@ With search high, the logic waits POWER_UP_WAIT clocks after reset (once), then 
 
 At tt the dwells' HD2 moves by only 0.08 dB over codes 2 to 7, so the row is met by this run's seed, and 66% of 200 other dither seeds would meet it. The last two lines put the same dwells, rebuilt from their coherent FFTs, through the search's arithmetic at the product's converter resolution; they are the shares behind the resolution paragraph above.
 
-**Implementation.** Through the kit's stock OpenROAD flow on sky130hd (benches/flow.py, timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate): 1543 standard cells besides taps, 13,020 um2 of cells in a core of 27,934 um2 (40% utilisation to start), so the search logic is about seven times the buffer core's area. At the 80 MHz clock the worst setup slack is +2.58 ns and the worst hold slack +0.12 ns over the slow and fast corners with a 5% derate (the flow's own estimate of the highest clock is 101 MHz), and the detailed router leaves no violation (rows flow_setup, flow_hold and flow_routing). Most of the area holds the two 24-bit sums and the bit-serial squaring and comparison of 46-bit metrics.
+**Implementation.** Through the kit's stock OpenROAD flow on sky130hd (benches/flow.py, timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate): 1560 standard cells besides taps, 13,340 um2 of cells in a core of 28,780 um2 (40% utilisation to start), so the search logic is about seven times the buffer core's area. At the 80 MHz clock the worst setup slack is +2.33 ns and the worst hold slack +0.08 ns over the slow and fast corners with a 5% derate (the flow's own estimate of the highest clock is 98 MHz), and the detailed router leaves no violation (rows flow_setup, flow_hold and flow_routing). Most of the area holds the two 24-bit sums and the bit-serial squaring and comparison of 46-bit metrics.
 
 ## Layout
 

@@ -110,3 +110,7 @@ The logic bench's mode and reset sequences found trim at the pin code for two cl
 At tt the THD-against-code curve is flat: the in-phase HD2 falls and the quadrature HD2 rises with the code, and their magnitude moves by 1.2 dB over the sixteen codes and by under 0.05 dB over codes 2 to 7 (trim bench). Near -67 dB the second harmonic on samp is about 0.04 LSB of the 10-bit converter, against about 0.41 LSB rms of quantization and dither noise a sample. Over a dwell of N samples the sign correlation gathers 0.64 x 0.04 x N of signal against 0.41 x sqrt(N) of noise, a ratio near 1.3 at 512 samples and 7 at 16384. The model bench's curve at tt is as flat (its best code by THD is 3, and codes 0 to 8 lie within 0.22 dB), so the logic bench's model check judges the search's result against the resolution that its own run shows (2.4 dB at 16384 samples, from 200 other dither seeds) rather than against the best code alone, and the datasheet says so.
 
 The start-up bench's dwell of 512 samples gives a 10-bit converter a resolution of about 3 dB at the slow corners. Its first run, with the 10-bit converter, ended 10, 2, 5 and 1 codes from its own best dwell at tt, ss_cold, ss_hot and ff_hot, and put through the search's arithmetic with 200 other dither seeds the same dwells end within one code in only 18%, 60%, 48% and 25% of them. The bench's converter now quantizes at 16 bits, with the logic built for 16-bit samples and a code wait of 128 clocks (the bit-serial squaring of wider sums needs 102), so that its ranking is set by the circuit and the logic. That run ends 1, 0, 0 and 0 codes from its own best dwell, and with 200 other seeds its dwells end within one code in 66%, 100%, 100% and 100% of them. At tt no converter that a dwell can afford ranks codes 0.05 dB apart, so the row is met there by the run's seed. (Start-up bench, extracted core; the shares come from each corner's recorded dwells rebuilt from their coherent FFTs and put through the search's arithmetic.)
+
+## Trim pins straight into the DAC
+
+The first cut registered trim_pins straight into trim while the pins were selected. A pin change whose bits arrived on either side of a clock edge put a code between the old and the new one on the DAC for a clock (7, then 0, then 8 in an Icarus run), and a pin edge at the clock edge could leave a trim register metastable. The pins now pass two registers, and trim takes them only once two samples agree. The Icarus testbench holds that case.
