@@ -111,7 +111,6 @@ def measure(path: Path, vdd: float) -> dict[str, float]:
                "seed_share_product_pct":
                    100 * shares[f"16384 samples, {cosim.SAMPLE_BITS} bits"]}
     figures.update({f"dwell_hd2_code{code}_db": hd2_db[code] for code in cosim.CODES})
-    figures["done"] = 1
     return figures
 
 
