@@ -292,7 +292,7 @@ def search_deck(case: Case, header: Path, vvp: Path, source: str, folder: Path) 
     return f"""* scoria-buffer logic bench, {case.name}
 .include "{header}"
 {source}
-{cosim.search_lines(settings, node, dither, case.resets, case.modes, case.pins, vvp)}
+{cosim.search_lines(settings, node, dither, case.resets, case.modes, case.pins, vvp, folder)}
 {cosim.transient_control(LEVELS, step, case.stop, grid)}
 .end
 """

@@ -47,7 +47,7 @@ xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
 * reset held from the operating point, search mode throughout, pins at code 8
 {cosim.search_lines(settings, "samp", cosim.dither_file_lines(settings, settings.stop, folder),
                     [(0.0, False), (settings.release, True)], [(0.0, True)],
-                    [(0.0, cosim.NOMINAL_CODE)], vvp)}
+                    [(0.0, cosim.NOMINAL_CODE)], vvp, folder)}
 {cosim.transient_control(["v(samp)"] + LEVELS, step, settings.stop, step)}
 .end
 """

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import os
 import re
 import subprocess
 from collections.abc import Iterable, Sequence
@@ -171,7 +172,7 @@ def dither_file_lines(settings: Settings, stop: float, folder: Path) -> str:
     ngspice's trnoise takes no seed, so the dither is a list of seeded values. Its
     steps share the clock's breakpoints and end before the second hold tracks. A
     product search of 330k clocks has 660k points, so they go into folder/dither.dat
-    for a filesource to read, rather than into the deck.
+    for a filesource to read, rather than into the deck. The deck must run in folder.
     """
     steps = np.arange(1, math.floor(stop / settings.period) + 1) * settings.period
     values = dither_values(len(steps) + 1, settings.dither_seed)
@@ -180,13 +181,13 @@ def dither_file_lines(settings: Settings, stop: float, folder: Path) -> str:
     times[0], levels[0] = 0.0, values[0]
     times[1::2], levels[1::2] = steps, values[:-1]
     times[2::2], levels[2::2] = steps + settings.edge, values[1:]
-    path = Path(folder).resolve() / "dither.dat"
+    path = Path(folder) / "dither.dat"
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w") as output:
         output.writelines(f"{moment:.9e} {level:.6g}\n" for moment, level in zip(times, levels))
     return f"""* converter dither, seeded, stepping on each falling clock edge
 adither %vd([dither 0]) dither_file
-.model dither_file filesource(file="{path}" amploffset=[0] amplscale=[1]
+.model dither_file filesource(file="{path.name}" amploffset=[0] amplscale=[1]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
 """
 
@@ -216,11 +217,18 @@ def pin_lines(events: Sequence[tuple[float, int]], settings: Settings) -> str:
     return "".join(lines)
 
 
-def logic_lines(vvp: Path, settings: Settings,
+def logic_lines(vvp: Path, settings: Settings, run_folder: Path,
                 trim_nodes: Sequence[str] = ("trim3", "trim2", "trim1", "trim0")) -> str:
-    """Bridges into and out of the search logic, trim pins driven through 1 kOhm."""
+    """Bridges into and out of the search logic, trim pins driven through 1 kOhm.
+
+    ngspice lowercases the strings of a .model line, so the compiled logic is
+    named relative to run_folder, where ngspice runs, and must hold no capital.
+    """
     if len(trim_nodes) != TRIM_BITS:
         raise ValueError(f"{len(trim_nodes)} trim nodes, {TRIM_BITS} expected")
+    name = os.path.relpath(Path(vvp).resolve(), Path(run_folder).resolve())
+    if name != name.lower():
+        raise ValueError(f"{name}: ngspice would lowercase the logic's path from {run_folder}")
     inputs = (["reset_n", "clock", "search"] + [f"pin{bit}" for bit in reversed(range(TRIM_BITS))]
               + [f"sample{bit}" for bit in reversed(range(settings.sample_bits))])
     outputs = ["done"] + [f"trim{bit}" for bit in reversed(range(TRIM_BITS))]
@@ -238,7 +246,7 @@ def logic_lines(vvp: Path, settings: Settings,
 .model logic_input adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
 .model logic_output dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}
 + t_rise={edge:.6e} t_fall={edge:.6e}
-.model search_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model search_logic d_cosim simulation="ivlng" sim_args=["{name}"]
 ainput [{analog_in}] [{digital_in}] logic_input
 asearch [{digital_in}] [{digital_out}] null search_logic
 aoutput [{digital_out}] [{analog_out}] logic_output
@@ -250,7 +258,7 @@ aoutput [{digital_out}] [{analog_out}] logic_output
 
 def search_lines(settings: Settings, node: str, dither: str,
                  resets: Sequence[tuple[float, bool]], modes: Sequence[tuple[float, bool]],
-                 pins: Sequence[tuple[float, int]], vvp: Path) -> str:
+                 pins: Sequence[tuple[float, int]], vvp: Path, run_folder: Path) -> str:
     """Clock, converter on node with the dither text, reset, mode and pin levels, and the logic."""
     return f"""{clock_lines(settings)}
 {converter_lines(node, settings.sample_bits)}
@@ -259,7 +267,7 @@ def search_lines(settings: Settings, node: str, dither: str,
 {level_lines("reset", "reset_n", list(resets), settings)}
 {level_lines("search", "search", list(modes), settings)}
 {pin_lines(list(pins), settings)}
-{logic_lines(vvp, settings)}"""
+{logic_lines(vvp, settings, run_folder)}"""
 
 
 def transient_control(saved: Sequence[str], step: float, stop: float, grid: float) -> str:

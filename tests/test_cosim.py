@@ -122,6 +122,9 @@ def test_deck_samples_on_the_falling_edge_and_holds_a_clock(tmp_path):
 
 
 def test_bridges_carry_each_bit_to_its_place(tmp_path):
+    # run under a folder with capitals, which ngspice lowercases on a .model line
+    tmp_path = tmp_path / "Work"
+    tmp_path.mkdir()
     print("compiling an echo module into the cosim wrapper's place")
     source = tmp_path / "echo.sv"
     source.write_text(ECHO)
@@ -134,7 +137,7 @@ def test_bridges_carry_each_bit_to_its_place(tmp_path):
         cosim.level_lines("reset", "reset_n", [(0.0, False), (2.25 * period, True)], SETTINGS),
         cosim.level_lines("search", "search", [(0.0, True)], SETTINGS),
         cosim.pin_lines([(0.0, 0), (6.25 * period, 1), (10.25 * period, 9)], SETTINGS),
-        cosim.logic_lines(vvp, SETTINGS),
+        cosim.logic_lines(vvp, SETTINGS, tmp_path),
         "ctrim3 trim3 0 10f", "ctrim2 trim2 0 10f", "ctrim1 trim1 0 10f", "ctrim0 trim0 0 10f"])
     names = ["v(done_level)"] + [f"v(trim{bit}_level)" for bit in (3, 2, 1, 0)]
     time, columns = run_deck(tmp_path, body, 16 * period, names)
@@ -148,6 +151,11 @@ def test_bridges_carry_each_bit_to_its_place(tmp_path):
     assert status_at(5.5) == code & 0b11111
     assert status_at(9.5) == code >> 5
     assert status_at(14.5) == 0b11001
+
+
+def test_logic_with_capitals_below_the_run_folder_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="lowercase"):
+        cosim.logic_lines(tmp_path / "Logic" / "search.vvp", SETTINGS, tmp_path)
 
 
 def test_compile_fails_on_a_missing_or_broken_source(tmp_path):
@@ -187,7 +195,7 @@ def test_dither_is_seeded_and_one_lsb_wide():
 def test_dither_steps_on_falling_edges(tmp_path):
     settings = cosim.Settings(dither_seed=3)
     text = cosim.dither_file_lines(settings, 4 * settings.period, tmp_path)
-    assert f'file="{tmp_path.resolve() / "dither.dat"}"' in text
+    assert 'file="dither.dat"' in text
     numbers = np.loadtxt(tmp_path / "dither.dat")
     times, values = numbers[:, 0], numbers[:, 1]
     assert times == pytest.approx([0, 12.5e-9, 12.7e-9, 25e-9, 25.2e-9, 37.5e-9, 37.7e-9,

@@ -114,3 +114,7 @@ The start-up bench's dwell of 512 samples gives a 10-bit converter a resolution 
 ## Trim pins straight into the DAC
 
 The first cut registered trim_pins straight into trim while the pins were selected. A pin change whose bits arrived on either side of a clock edge put a code between the old and the new one on the DAC for a clock (7, then 0, then 8 in an Icarus run), and a pin edge at the clock edge could leave a trim register metastable. The pins now pass two registers, and trim takes them only once two samples agree. The Icarus testbench holds that case.
+
+## Cosimulation under a folder with capitals
+
+The first clean-clone run of the logic and start-up benches, in a temporary folder whose name held capitals, failed at every run: vvp could not open the compiled logic, because ngspice lowercases the strings of a .model line and sim_args named it by its absolute path. The decks now name the compiled logic and the dither file relative to the folder where ngspice runs, the deck writer refuses a relative path with a capital, and the cosimulation test runs its deck under a folder with capitals.
