@@ -13,8 +13,8 @@ vsrc src 0 dc 0.25
 * The core and bias are placed here rather than through scoria_buffer, so that
 * signoff finds the probes of the core's inner nets on the extracted core too.
 * The buffer's wire estimates on the bias lines play no part at DC.
-xcore in out vbp vbn vcas trim3 trim2 trim1 trim0 vdd 0 scoria_core
-xbias iref vbp vbn vcas vdd 0 scoria_bias
+xcore in out vbp vbp_diode vbn vcas trim3 trim2 trim1 trim0 vdd 0 scoria_core
+xbias iref vbp_diode vbp vbn vcas vdd 0 scoria_bias
 
 * Each replica below is the kit device of one buffer device, its terminals
 * copied from that device's nets through unity-gain sources. It reads V_DS,

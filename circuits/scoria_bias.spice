@@ -1,6 +1,6 @@
 * scoria bias distribution
 
-.subckt scoria_bias iref vbp vbn vcas vdd vss
+.subckt scoria_bias iref vbp_diode vbp vbn vcas vdd vss
 
 * Mirror devices are exact copies of the follower unit instances (NMOS
 * W = 16 um, L = 1 um, PMOS element W = 4 um, L = 1 um), so that each ratio is
@@ -11,16 +11,9 @@
 * reference diode, one sink unit at iref
 xdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 
-* vbp branch, two sink units for 20 uA
+* vbp branch, two sink units for 20 uA into the PMOS diode of the core's array
 xbranch1 vbp_diode iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
 xbranch2 vbp_diode iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
-
-* PMOS diode, five elements at 4 uA, so that two elements carry 8 uA
-xpdiode1 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xpdiode2 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xpdiode3 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xpdiode4 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xpdiode5 vbp_diode vbp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * vcas branch, half a sink unit for 5 uA, to stay inside 30 uA besides iref
 * The diode runs at about twelve times the unit element's current density, so

@@ -5,8 +5,8 @@
 
 .subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 vdd vss
 
-xcore in out vbp vbn vcas trim3 trim2 trim1 trim0 vdd vss scoria_core
-xbias iref vbp vbn vcas vdd vss scoria_bias
+xcore in out vbp vbp_diode vbn vcas trim3 trim2 trim1 trim0 vdd vss scoria_core
+xbias iref vbp_diode vbp vbn vcas vdd vss scoria_bias
 
 * wire load estimates on the bias lines
 cwire_vbp vbp vss 50f

@@ -13,7 +13,8 @@ vcore vdd_core 0 {vdd}
 
 * bias block under test, the reference is also the AC and noise input
 iref vdd_ref iref dc 10u ac 1
-xbias iref vbp vbn vcas vdd_bias 0 scoria_bias
+xbias iref vbp_diode vbp vbn vcas vdd_bias 0 scoria_bias
+xvbp_diode vbp_diode vdd_bias scoria_vbp_diode
 
 * M_P2 as drawn in the PMOS follower, with M_P1 cut off by its gate on vdd
 vsource_gate source_gate 0 {vdd}
@@ -34,10 +35,10 @@ hsink sink_noise 0 vsink 1
 * and noise runs. Its input is held at the crest and the trough of the
 * 0.25 V +- 0.2 V input.
 iref_range vdd_core range_iref dc 10u
-xrange_bias range_iref range_vbp range_vbn range_vcas vdd_core 0 scoria_bias
+xrange_bias range_iref range_vbp_diode range_vbp range_vbn range_vcas vdd_core 0 scoria_bias
 vrange_in range_in 0 dc 0.45
 vrange_code range_code 0 dc 0
-xrange range_in range_out range_vbp range_vbn range_vcas range_code range_code range_code range_code vdd_core 0 scoria_core
+xrange range_in range_out range_vbp range_vbp_diode range_vbn range_vcas range_code range_code range_code range_code vdd_core 0 scoria_core
 
 .control
 set num_threads=1
@@ -124,7 +125,7 @@ echo "sink_error_pct = $&sink_error_pct"
 * filter corners from the AC ratio across each filter
 ac dec 40 10 1e6
 let vbn_filter = mag(v(vbn) / v(iref))
-let vbp_filter = mag(v(vbp) / v(xbias.vbp_diode))
+let vbp_filter = mag(v(vbp) / v(vbp_diode))
 meas ac vbn_corner_hz when vbn_filter = 0.70711
 meas ac vbp_corner_hz when vbp_filter = 0.70711
 
@@ -168,7 +169,7 @@ let noise_sum = onoise_total.m.xbias.xbranch1.msky130_fd_pr__nfet_01v8^2 + onois
 let source_noise_branch_na = sqrt(noise_sum) * 1e9
 let noise_sum = 0
 foreach element 1 2 3 4 5
-  let noise_sum = noise_sum + onoise_total.m.xbias.xpdiode{$element}.msky130_fd_pr__pfet_01v8^2
+  let noise_sum = noise_sum + onoise_total.m.xvbp_diode.xpdiode{$element}.msky130_fd_pr__pfet_01v8^2
 end
 let source_noise_pdiode_na = sqrt(noise_sum) * 1e9
 let noise_sum = 0

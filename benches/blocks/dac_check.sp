@@ -10,7 +10,8 @@ vref vdd_ref 0 {vdd}
 
 * bias block for vbp and vcas, fed from the 10 uA reference
 iref vdd_ref iref dc 10u
-xbias iref vbp vbn vcas vdd_bias 0 scoria_bias
+xbias iref vbp_diode vbp vbn vcas vdd_bias 0 scoria_bias
+xvbp_diode vbp_diode vdd_bias scoria_vbp_diode
 
 * trim pins, each a DC level through 1 kOhm
 vtrim3 trim3_drive 0 dc 0
@@ -30,7 +31,7 @@ xdac p vbp vcas trim3 trim2 trim1 trim0 vdd_dac 0 scoria_trim_dac
 * Its input is held at the crest and the trough of the 0.25 V +- 0.2 V input.
 vrange_in range_in 0 dc 0.45
 vrange_code range_code 0 dc 0
-xrange range_in range_out vbp vbn vcas range_code range_code range_code range_code vdd_core 0 scoria_core
+xrange range_in range_out vbp range_vbp_diode vbn vcas range_code range_code range_code range_code vdd_core 0 scoria_core
 
 .control
 set num_threads=1
