@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from scoria.bench import (BenchError, corner_label, existing, include_lines,  # noqa: E402
-                          run_ngspice, setting, signoff_includes)
+                          inner_net, run_ngspice, setting, signoff_includes)
 from scoria.hand import (BodyFit, HandError, cascade_terms, fit_body,  # noqa: E402
                          predict_optimum, read_columns, read_values, zero_crossing)
 from scoria.post import print_figures  # noqa: E402
@@ -100,6 +100,7 @@ def instance(device: Device, prefix: str, nodes: dict[str, str]) -> str:
 
 
 def buffer_deck(level: float, includes: list[Path], tone: bool) -> str:
+    p_net = inner_net(includes[1], "xcore.p")
     source = (f"vsrc src 0 dc {level:.6f} sin({level:.6f} {TONE_AMPLITUDE} {TONE_FREQ:.9g})"
               if tone else f"vsrc src 0 dc {level:.6f}")
     step = 1.0 / (POINTS_PER_PERIOD * TONE_FREQ)
@@ -119,13 +120,13 @@ wrdata tran.txt v(out) v(in)""" if tone else ""
 xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
 
 .options method=gear reltol=1e-4
-.save v(out) v(in) v(xdut.xcore.p) v(vdd)
+.save v(out) v(in) v({p_net}) v(vdd)
 
 .control
 set num_threads=1
 op
 let in_level = v(in)
-let p_level = v(xdut.xcore.p)
+let p_level = v({p_net})
 let out_level = v(out)
 let vdd_level = v(vdd)
 print in_level p_level out_level vdd_level > op.txt

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from scoria.bench import (BenchError, corner_label, existing, include_lines,  # noqa: E402
-                          run_ngspice, setting, signoff_includes)
+                          buffer_view, run_ngspice, setting, signoff_includes)
 from scoria.model_fit import (CodeFit, ModelParameters, Step, fit_code,  # noqa: E402
                               read_steps, staircase)
 from scoria.post import print_figures  # noqa: E402
@@ -243,18 +243,6 @@ def simulate_model(codes: list[int], folder: Path, deck: str, what: str) -> dict
     return tones
 
 
-def view_of(netlist: Path) -> str:
-    """Each cell of signoff's netlist with its view, from the netlist's own comments."""
-    views = []
-    for line in netlist.read_text().splitlines():
-        words = line.lstrip("* ").split(",")[0].split()
-        if line.startswith("* ") and words and words[0] in ("scoria_core", "scoria_bias"):
-            views.append(f"{words[0]} {'extracted' if 'extracted' in line else 'schematic'}")
-    if len(views) != 2:
-        raise BenchError(f"{netlist}: no scoria_core and scoria_bias")
-    return ", ".join(views)
-
-
 def hd2_error_db(model: Tone, transistors: Tone) -> float:
     return abs(20 * math.log10(abs(model.hd2) / abs(transistors.hd2)))
 
@@ -271,7 +259,7 @@ def main() -> int:
         source = existing(ROOT / "model" / "scoria_buffer.va", "model source")
         if osdi.stat().st_mtime < source.stat().st_mtime:
             raise BenchError(f"{osdi} is older than {source}, run make model")
-        view = view_of(includes[1])
+        view = f"scoria_buffer {buffer_view(includes[1])}"
         log(f"{corner_label()}, {view}")
 
         # run block simulations and transistor tones side by side

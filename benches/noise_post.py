@@ -14,14 +14,18 @@ NAMED = ("rsrc", "mp1", "mp2", "mn1", "mn2")
 # Levels of the hierarchy that add nothing to a device's short name.
 TRANSPARENT = {"xdut", "xcore", "xpsf", "xnsf"}
 
+# The vbp diode is the bias's PMOS mirror input, drawn inside the core's array,
+# and is counted with the bias.
+RENAMED = {"xvbp_diode": "xbias"}
+
 # Blocks whose devices are also summed into one figure.
 BLOCKS = ("bias", "trim")
 
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
-# The extracted core's devices are renumbered (X0, X1 and on), so each one is
+# The extracted macro's devices are renumbered (X0, X1 and on), so each one is
 # named here by its model and nets, as the schematic names it.
-CORE = "scoria_core"
+MACRO = "scoria_buffer"
 
 
 class NoiseError(Exception):
@@ -83,46 +87,72 @@ def device_path(name: str) -> list[str] | None:
     return None
 
 
+def role(model: str, nets: list[str]) -> str | None:
+    """Schematic name of one extracted device from its model and nets, None for no noise."""
+    if model.startswith("res_"):
+        return "bias_filter"
+    if "fet" not in model:
+        return None
+    drain, gate, source, bulk = nets[:4]
+    channel = {drain, source}
+    if model == "pfet_01v8_lvt":
+        return "mp1"
+    if model == "nfet_01v8_lvt":
+        return "mn1"
+    if channel | {gate} == {"vdd"}:
+        return "trim_dummy" if bulk == "vdd" else "dummy"
+    if channel | {gate} == {"vss"}:
+        return "bias_dummy"
+    if model == "nfet_01v8" and gate == "vbn":
+        return "mn2"
+    if model == "nfet_01v8" and gate == "iref":
+        for net, name in (("iref", "bias_diode"), ("vbp_diode", "bias_branch"),
+                          ("vcas", "bias_cas_sink")):
+            if net in channel:
+                return name
+    if model == "pfet_01v8" and gate == "vbp_diode":
+        return "bias_pdiode"
+    if model == "pfet_01v8" and gate == "vcas":
+        return "bias_cas_diode"
+    if model == "pfet_01v8" and gate == "vbp":
+        return "mp2" if "p" in channel else "trim_source"
+    if gate.startswith("xtrim_steer_gate"):
+        return "trim_steer"
+    if gate.startswith("xtrim_dump_gate"):
+        return "trim_dump"
+    return "trim_drive"
+
+
 def extracted_roles(path: Path) -> dict[str, str]:
-    """Schematic name of each renumbered device of the extracted core, empty for a schematic core."""
+    """Schematic name of each renumbered device of the extracted macro, empty for a schematic."""
     try:
         text = path.read_text()
     except OSError as error:
         raise NoiseError(f"{path} cannot be read ({error})") from None
-    body = re.search(rf"^\.subckt {CORE} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    body = re.search(rf"^\.subckt {MACRO} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if body is None:
-        raise NoiseError(f"{path} holds no subcircuit {CORE}")
+        raise NoiseError(f"{path} holds no subcircuit {MACRO}")
     roles = {}
     for line in body.group(0).splitlines():
-        fields = line.split()
-        if not fields or not re.fullmatch(r"x\d+", fields[0], re.IGNORECASE):
+        fields = line.lower().split()
+        if not fields or not re.fullmatch(r"x\d+", fields[0]):
             continue
-        name, drain, gate, source, bulk, model = (field.lower() for field in fields[:6])
-        nets = {drain, gate, source}
-        model = model.removeprefix("sky130_fd_pr__")
-        if model == "pfet_01v8_lvt":
-            role = "mp1"
-        elif model == "nfet_01v8_lvt":
-            role = "mn1"
-        elif model == "nfet_01v8" and gate == "vbn":
-            role = "mn2"
-        elif nets == {"vdd"}:
-            role = "trim_dummy" if bulk == "vdd" else "dummy"
-        elif model == "pfet_01v8" and gate == "vbp":
-            role = "mp2" if "p" in nets else "trim_source"
-        elif gate.startswith("xtrim_steer_gate"):
-            role = "trim_steer"
-        elif gate.startswith("xtrim_dump_gate"):
-            role = "trim_dump"
-        else:
-            role = "trim_drive"
-        roles[name] = role
+        models = [index for index, field in enumerate(fields) if field.startswith("sky130_fd_pr__")]
+        if not models:
+            raise NoiseError(f"{path}: no kit model in '{line.strip()[:80]}'")
+
+        # the core's inner nets are flattened as xcore_NAME
+        nets = [net.removeprefix("xcore_") for net in fields[1:models[0]]]
+        name = role(fields[models[0]].removeprefix("sky130_fd_pr__"), nets)
+        if name is not None:
+            roles[fields[0]] = name
     return roles
 
 
 def short_name(path: list[str], roles: dict[str, str] | None = None) -> str:
-    if roles and "xcore" in path[:-1] and path[-1] in roles:
+    if roles and path[:-1] == ["xdut"] and path[-1] in roles:
         return roles[path[-1]]
+    path = [RENAMED.get(part, part) for part in path]
     kept = [part for part in path if part not in TRANSPARENT] or path[-1:]
     words = [part[1:] if part.startswith("x") and len(part) > 1 else part for part in kept]
 

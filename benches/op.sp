@@ -1,7 +1,6 @@
 scoria buffer headroom at the crest and trough
 
-.include ../circuits/scoria_core.spice
-.include ../circuits/scoria_bias.spice
+.include ../circuits/scoria_buffer.spice
 .include environment.inc
 
 * the control block visits codes 0, 1, 8 and 15
@@ -9,12 +8,7 @@ scoria buffer headroom at the crest and trough
 
 * the control block moves the DC level over the 0.25 V +- 0.2 V swing
 vsrc src 0 dc 0.25
-
-* The core and bias are placed here rather than through scoria_buffer, so that
-* signoff finds the probes of the core's inner nets on the extracted core too.
-* The buffer's wire estimates on the bias lines play no part at DC.
-xcore in out vbp vbp_diode vbn vcas trim3 trim2 trim1 trim0 vdd 0 scoria_core
-xbias iref vbp_diode vbp vbn vcas vdd 0 scoria_bias
+xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
 
 * Each replica below is the kit device of one buffer device, its terminals
 * copied from that device's nets through unity-gain sources. It reads V_DS,
@@ -24,12 +18,12 @@ xbias iref vbp_diode vbp vbn vcas vdd 0 scoria_bias
 
 * M_P1 replica
 er_mp1_g r_mp1_g 0 in 0 1
-er_mp1_s r_mp1_s 0 xcore.p 0 1
+er_mp1_s r_mp1_s 0 xdut.xcore.p 0 1
 xr_mp1 0 r_mp1_g r_mp1_s vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.7 nf=9 ad=14.5 as=14.5 pd=12.9 ps=12.9
 
 * M_P2 element replica
-er_vbp r_vbp 0 vbp 0 1
-er_p r_p 0 xcore.p 0 1
+er_vbp r_vbp 0 xdut.vbp 0 1
+er_p r_p 0 xdut.xcore.p 0 1
 xr_mp2 r_p r_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 
 * M_N1 replica
@@ -37,18 +31,18 @@ er_out r_out 0 out 0 1
 xr_mn1 vdd r_p r_out 0 sky130_fd_pr__nfet_01v8_lvt w=320 l=0.6 nf=40 ad=46.4 as=48.7 pd=11.6 ps=28.2
 
 * M_N2 replica
-er_vbn r_vbn 0 vbn 0 1
+er_vbn r_vbn 0 xdut.vbn 0 1
 xr_mn2 r_out r_vbn 0 0 sky130_fd_pr__nfet_01v8 w=800 l=1 nf=50 ad=116 as=118.3 pd=14.5 ps=31.1
 
 * DAC unit element and steering switch replicas, one of each a bit
-er_drain0 r_drain0 0 xcore.xtrim.drain0 0 1
-er_drain1 r_drain1 0 xcore.xtrim.drain1 0 1
-er_drain2 r_drain2 0 xcore.xtrim.drain2 0 1
-er_drain3 r_drain3 0 xcore.xtrim.drain3 0 1
-er_steer0 r_steer0 0 xcore.xtrim.steer_gate0 0 1
-er_steer1 r_steer1 0 xcore.xtrim.steer_gate1 0 1
-er_steer2 r_steer2 0 xcore.xtrim.steer_gate2 0 1
-er_steer3 r_steer3 0 xcore.xtrim.steer_gate3 0 1
+er_drain0 r_drain0 0 xdut.xcore.xtrim.drain0 0 1
+er_drain1 r_drain1 0 xdut.xcore.xtrim.drain1 0 1
+er_drain2 r_drain2 0 xdut.xcore.xtrim.drain2 0 1
+er_drain3 r_drain3 0 xdut.xcore.xtrim.drain3 0 1
+er_steer0 r_steer0 0 xdut.xcore.xtrim.steer_gate0 0 1
+er_steer1 r_steer1 0 xdut.xcore.xtrim.steer_gate1 0 1
+er_steer2 r_steer2 0 xdut.xcore.xtrim.steer_gate2 0 1
+er_steer3 r_steer3 0 xdut.xcore.xtrim.steer_gate3 0 1
 xr_unit0 r_drain0 r_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xr_unit1 r_drain1 r_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xr_unit2 r_drain2 r_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
@@ -80,7 +74,7 @@ foreach code 0 1 8 15
     * read the levels and the replicas
     let in_level = v(in)
     let out_level = v(out)
-    let p_level = v(xcore.p)
+    let p_level = v(xdut.xcore.p)
     let id_mp1 = abs(@m.xr_mp1.msky130_fd_pr__pfet_01v8_lvt[id])
     let id_mp2 = 40 * abs(@m.xr_mp2.msky130_fd_pr__pfet_01v8[id])
     let id_mn1 = abs(@m.xr_mn1.msky130_fd_pr__nfet_01v8_lvt[id])

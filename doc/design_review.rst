@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the lecture-note formulas and the kit's binned model parameters, and reported the faults below, each with its failing case. A second reading of the plan against the specification added S1 and S2. The first cut was then reviewed from its netlists and waveforms (D1 to D7), the plan as changed after that review once more (E1 to E5), and the cascode-steered DAC with its vcas line once it was drawn (F1 and F2), by a reviewer who had no part in it and worked from scratch simulations of the extracted core. The landing of the start-up search, its benches and its flow was read by one more reviewer with no part in it, who worked from the sources, the recorded logs and Icarus testbenches of its own, including an exact reference of the squaring and comparison (G1 to G3). The last column names the test or run that covers each case now, and says so where none does yet. Figures in it come from `make signoff` with the core extracted, unless a row names another run.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the lecture-note formulas and the kit's binned model parameters, and reported the faults below, each with its failing case. A second reading of the plan against the specification added S1 and S2. The first cut was then reviewed from its netlists and waveforms (D1 to D7), the plan as changed after that review once more (E1 to E5), and the cascode-steered DAC with its vcas line once it was drawn (F1 and F2), by a reviewer who had no part in it and worked from scratch simulations of the extracted core. The landing of the start-up search, its benches and its flow was read by one more reviewer with no part in it, who worked from the sources, the recorded logs and Icarus testbenches of its own, including an exact reference of the squaring and comparison (G1 to G3). The plan's sections on the macro and on a later power-down mode were read by one more reviewer with no part in them, by hand against the built netlists (H1 to H5). The last column names the test or run that covers each case now, and says so where none does yet. Figures in it come from `make signoff` with the core extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,28 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - None in the project, whose documents give the recorded times. The architecture is not the project's to edit, and the difference stands in signoff/pending.
      - Start-up bench logs its simulated time at each corner; the README gives the time of the whole run.
+   * - H1
+     - With en low, grounding iref burns the chip's 10 uA reference, so the supply current in power-down is at least 10 uA at every corner.
+     - high
+     - Not built yet, because the power-down mode comes after the macro. The plan turns the chip's reference off with the same en and counts the macro's vdd pin with the bench's reference off.
+     - None yet. Listed in signoff/pending (review_h1_reference_in_power_down).
+   * - H2
+     - A power-down that breaks a search restarts it, and a restarted search runs through the whole sweep (3.8 to 9.7 dB off the held figure for 3.3 ms), so bursts shorter than a search never end one.
+     - high
+     - Not built yet, because the power-down mode comes after the macro. The plan pauses the search and judges wake-up at a held code.
+     - None yet. Listed in signoff/pending (review_h2_search_across_power_down).
+   * - H3
+     - A fast start limited by the 10 uA reference leaves vbp 1.2 V away after a timed 3 us pulse at ss_cold, and the rest settles through the filter.
+     - medium
+     - Not built yet, because the power-down mode comes after the macro. The plan ends the fast start on a sensed condition and sizes the filter from C x V / I.
+     - None yet. Listed in signoff/pending (review_h3_fast_start).
+   * - H4
+     - A power-down pull-up on the filtered side of vbp leaks 4 to 10 nA at ff_hot into about 1.7 MOhm, lifting vbp by 7 to 17 mV.
+     - medium
+     - Not built yet, because the power-down mode comes after the macro. The plan puts every power-down switch on the diode side of its filter.
+     - None yet. Listed in signoff/pending (review_h4_switch_leakage).
+   * - H5
+     - A bias fault planted in the schematic alone is hidden once the bias is drawn, because the power row simulates the extracted macro.
+     - low
+     - The reference diode fault patches the bias schematic and the bias layout script together, and its build redraws the macro.
+     - Fault run of signoff/scoria_buffer.toml (bias_diode_half_unit, build ``make layout``), caught by the power row. FIGURE_H5

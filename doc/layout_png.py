@@ -1,4 +1,4 @@
-"""Picture of the core layout."""
+"""Picture of the macro layout."""
 
 import os
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "scoria_core.gds"
+GDS = ROOT / "build" / "layout" / "scoria_buffer.gds"
 PNG = ROOT / "doc" / "layout.png"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LAYER_PROPERTIES = PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"

@@ -32,11 +32,29 @@ def existing(path: Path, what: str) -> Path:
 
 
 def signoff_includes(root: Path) -> list[Path]:
-    """Corner header, cell netlists, the buffer's top level and the bench environment."""
+    """Corner header, the buffer's netlist and the bench environment."""
     return [existing(Path(setting("SIGNOFF_HEADER")), "corner header"),
             existing(Path(setting("SIGNOFF_NETLIST")), "cell netlist"),
-            existing(root / "circuits" / "scoria_buffer.spice", "top level"),
             existing(root / "benches" / "environment.inc", "bench environment")]
+
+
+def buffer_view(netlist: Path) -> str:
+    """'extracted' or 'schematic', from the comment that signoff puts above the buffer."""
+    for line in netlist.read_text().splitlines():
+        words = line.lstrip("* ").split(",")[0].split()
+        if line.startswith("* ") and words == ["scoria_buffer"]:
+            return "extracted" if "extracted" in line else "schematic"
+    raise BenchError(f"{netlist}: no scoria_buffer")
+
+
+def inner_net(netlist: Path, path: str) -> str:
+    """Name of an inner net of the buffer instance xdut, such as xcore.p.
+
+    The extracted macro is flat and names xcore/p as xcore_p.
+    """
+    if buffer_view(netlist) == "extracted":
+        path = path.replace(".", "_")
+    return f"xdut.{path}"
 
 
 def corner_label() -> str:
