@@ -4,7 +4,7 @@ CONFIG := signoff/scoria_buffer.toml
 PYTHON ?= python3
 TT_BENCHES := tran trim compare ac noise power op
 
-.PHONY: all results test pytest signoff blocks crossings balance clean_current plots rows layout layout_png clean model model_params
+.PHONY: all results test pytest signoff blocks crossings balance clean_current filter_study plots rows layout layout_png clean model model_params
 
 all: results
 
@@ -44,6 +44,10 @@ balance:
 # trim codes 0 to 15 against the same current from M_P2 alone, outside CI
 clean_current:
 	bash benches/clean_current.sh
+
+# noise, power-up and THD with 22, 9 and 6 MIM squares on each bias filter, outside CI
+filter_study:
+	bash benches/filter_study.sh
 
 # datasheet plots from the last sign-off run
 plots:
