@@ -153,7 +153,7 @@ foreach line [split [read $mag] \n] {
     }
 }
 close $mag
-foreach name {p vbp vcas trim3 trim2 trim1 trim0 vdd vss} {
+foreach name {p vbp vbp_diode vcas trim3 trim2 trim1 trim0 vdd vss} {
     if {![dict exists $array_pins $name]} {
         puts stderr "error: $array_cell has no label $name"
         exit 1
@@ -208,7 +208,7 @@ set vdd_rail_y [expr {($vdd_rail_y1 + $vdd_rail_y2) / 2.0}]
 set core_right [expr {$column_right + 1.0}]
 set vss_rail_left $array_x1
 set vdd_rail_left $array_x1
-foreach name {vbp vcas trim3 trim2 trim1 trim0} {
+foreach name {vbp vbp_diode vcas trim3 trim2 trim1 trim0} {
     lassign [dict get $array_pins $name] layer x1 y1 x2 y2
     if {$y1 < ($array_y1 + $array_y2) / 2.0} {
         set vss_rail_left [expr {max($vss_rail_left, $x2 + 1.5)}]
@@ -280,7 +280,7 @@ set vbn_right [expr {$column_right + 1.0}]
 rect m1 $gate_left $vbn_y1 $gate_right $vbn_y2
 set vbn_y [expr {($vbn_y1 + $vbn_y2) / 2.0}]
 rect m1 $gate_right [expr {$vbn_y - 0.3}] $vbn_right [expr {$vbn_y + 0.3}]
-pin vbn m1 [expr {$vbn_right - 0.6}] [expr {$vbn_y - 0.3}] $vbn_right [expr {$vbn_y + 0.3}] 4
+pin vbn m1 [expr {$vbn_right - 0.6}] [expr {$vbn_y - 0.3}] $vbn_right [expr {$vbn_y + 0.3}] 5
 
 # M_N2 rings to vss, the lower one down to the rail, the upper one up to the straps
 set ring_y [expr {$mn2a_y - $mn2_half_y}]
@@ -330,7 +330,7 @@ foreach x [list [expr {$vdd_rail_left + 0.5}] [expr {($vdd_rail_left + $array_x2
 }
 
 # Bias and trim ports, the array's pins carried out to the core's edge
-foreach {name index} {vbp 3 vcas 5 trim3 6 trim2 7 trim1 8 trim0 9} {
+foreach {name index} {vbp 3 vbp_diode 4 vcas 6 trim3 7 trim2 8 trim1 9 trim0 10} {
     lassign [dict get $array_pins $name] layer x1 y1 x2 y2
     if {$y1 < ($array_y1 + $array_y2) / 2.0} {
         rect $layer $x1 $vss_rail_y1 $x2 $y2
@@ -352,8 +352,8 @@ foreach bit {0 1 2 3} {
 }
 
 # Supply ports
-pin vdd m3 [expr {$core_right - 1.0}] $vdd_rail_y1 $core_right $vdd_rail_y2 10
-pin vss m3 [expr {$core_right - 1.0}] $vss_rail_y1 $core_right $vss_rail_y2 11
+pin vdd m3 [expr {$core_right - 1.0}] $vdd_rail_y1 $core_right $vdd_rail_y2 11
+pin vss m3 [expr {$core_right - 1.0}] $vss_rail_y1 $core_right $vss_rail_y2 12
 
 # Write the top cell and its devices, and the GDS of the whole core
 # The array's own .mag is left as its script wrote it.

@@ -4,16 +4,27 @@
 # corner at the origin, and layout/scoria_core.tcl reads its pins from there.
 
 # Element map, one letter per pair of elements that share a drain, as seen
-# from above. P is M_P2 (drain p), 0 to 3 are the DAC bits (drain0 to drain3).
-# The map is point-symmetric about its centre, so every group has its
-# centroid there. A dummy row lies above and below it, and a dummy element
-# at each end of every row.
+# from above. P is M_P2 (drain p), 0 to 3 are the DAC bits (drain0 to
+# drain3), D is the vbp diode (gate and drain on vbp_diode) and - a dummy
+# pair. Every group but the diode is point-symmetric about the map's centre,
+# so its centroid lies there. A dummy row lies above and below the map, and a
+# dummy element at each end of every row.
+#
+# The diode has five elements, but an inner strip always serves two fingers.
+# Its odd element comes from d, a diode pair at a row end whose outer element
+# and row-end dummy have every strip on vbp_diode, so that only the inner
+# element conducts and LVS drops the two shorted ones. An odd count cannot be
+# mirrored, so the diode keeps to the middle row, and its two whole pairs sit
+# where their offsets nearly cancel the half pair's. The slot that mirrors
+# the inner D is a dummy. Rows of nine pairs keep bit 0 in the centre slot
+# and give the diode room, and the two M_P2 pairs that left the middle row
+# stand at the ends of the second and fourth rows.
 set element_map {
-    {P 3 P 2 P 3 P}
-    {P P 1 3 2 P P}
-    {3 P P 0 P P 3}
-    {P P 2 3 1 P P}
-    {P 3 P 2 P 3 P}
+    {- P 3 P 2 P 3 P -}
+    {P P P 1 3 2 P P -}
+    {d 3 D P 0 P - 3 D}
+    {- P P 2 3 1 P P P}
+    {- P 3 P 2 P 3 P -}
 }
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -146,7 +157,8 @@ proc make_device {kind w l nf topc botc} {
     return $device
 }
 
-set array_device [make_device pfet 4 1 16 1 0]
+set array_fingers [expr {2 * [llength [lindex $element_map 0]] + 2}]
+set array_device [make_device pfet 4 1 $array_fingers 1 0]
 set switch_device [make_device pfet 4 0.5 30 0 1]
 set pmos_drive [make_device pfet 2 0.15 1 0 1]
 set nmos_drive [make_device nfet 2 0.15 1 1 0]
@@ -189,9 +201,10 @@ set nmos_top [expr {$pmos_bottom - 640}]
 set nmos_bottom [expr {$nmos_top - 400}]
 set column_pitch 260
 set columns 12
-set ring_inner 2460
+# The ring clears the wider of the array and switch rows by 0.305 um
+set ring_inner [expr {max([lindex [dict get $array_device diffusion] 2], [lindex [dict get $switch_device diffusion] 2]) + 61}]
 set ring_tap 82
-set ring_outer 2600
+set ring_outer [expr {$ring_inner + 140}]
 set cell_top 400
 set cell_bottom [expr {$nmos_bottom - 400}]
 set offset_x $ring_outer
@@ -217,7 +230,7 @@ for {set column 0} {$column < $columns} {incr column} {
 # loads it never meets generator cells of the same name
 flatten scoria_pmos_array
 load scoria_pmos_array
-puts "scoria_pmos_array: [expr {$array_rows * 16 + 30 + 2 * $columns}] device fingers placed"
+puts "scoria_pmos_array: [expr {$array_rows * $array_fingers + 30 + 2 * $columns}] device fingers placed"
 
 # Draw the n-well and the guard rings
 set ntap_top 200
@@ -240,24 +253,58 @@ rect metal1 $ring_inner $cell_bottom $ring_outer [expr {$ptap_top + $ring_tap}]
 rect metal1 -$ring_outer $cell_bottom $ring_outer [expr {$ptap_bottom + $ring_tap}]
 
 # Array rows, with a metal3 spine a net over the centre column. The p
-# spine lies beside vbp only, away from the quiet DAC drains.
-set spine_x [dict create p -350 vbp -210 drain0 -70 drain3 70 drain2 210 drain1 350]
-set array_slot [dict create p -100 drain3 -300 drain2 -500 drain1 -700 drain0 -700]
-set letters [dict create P p 0 drain0 1 drain1 2 drain2 3 drain3]
+# spine lies beside vbp only, away from the quiet DAC drains, and the
+# vbp_diode spine lies at the other side, beside drain1.
+set spine_x [dict create p -350 vbp -210 drain0 -70 drain3 70 drain2 210 drain1 350 vbp_diode 490]
+set array_slot [dict create p -100 drain3 -300 drain2 -500 drain1 -700 drain0 -700 vbp_diode -500]
+set drain_nets [dict create P p 0 drain0 1 drain1 2 drain2 3 drain3 D vbp_diode d vbp_diode - vdd]
+set gate_nets [dict create P vbp 0 vbp 1 vbp 2 vbp 3 vbp D vbp_diode d vbp_diode - vdd]
 set spine_top [dict create]
+set spine_bottom [dict create]
 set vbp_bottom 0
+set elements [dict create]
 
 for {set row 0} {$row < $array_rows} {incr row} {
     set top [expr {-$row * $row_pitch}]
     set bottom [expr {$top - $array_height}]
 
-    # net of each contact column
-    set nets [lrepeat 17 vdd]
+    # net of each contact column and of each gate
+    set nets [lrepeat [expr {$array_fingers + 1}] vdd]
+    set gates [lrepeat $array_fingers vdd]
     set active [expr {$row > 0 && $row < $array_rows - 1}]
     if {$active} {
         set pairs [lindex $element_map [expr {$row - 1}]]
-        for {set pair 0} {$pair < 7} {incr pair} {
-            lset nets [expr {2 * $pair + 2}] [dict get $letters [lindex $pairs $pair]]
+        set last_pair [expr {[llength $pairs] - 1}]
+        for {set pair 0} {$pair <= $last_pair} {incr pair} {
+            set letter [lindex $pairs $pair]
+            set drain [expr {2 * $pair + 2}]
+            set net [dict get $drain_nets $letter]
+            lset nets $drain $net
+            lset gates [expr {$drain - 1}] [dict get $gate_nets $letter]
+            lset gates $drain [dict get $gate_nets $letter]
+            set conducting [list [expr {$drain - 1}] $drain]
+
+            # Short the outer element of a half pair and the row-end dummy
+            if {$letter eq "d"} {
+                if {$pair == 0} {
+                    set dummy 0
+                    set conducting [list $drain]
+                } elseif {$pair == $last_pair} {
+                    set dummy [expr {$array_fingers - 1}]
+                    set conducting [list [expr {$drain - 1}]]
+                } else {
+                    error "scoria_pmos_array: half pair d at slot $pair of map row [expr {$row - 1}] is not at a row end"
+                }
+                lset nets $dummy $net
+                lset nets [expr {$dummy + 1}] $net
+                lset gates $dummy $net
+            }
+
+            if {$net ne "vdd"} {
+                foreach finger $conducting {
+                    dict lappend elements $net [list [gate_x $array_device 0 $finger] [expr {$top - $array_height / 2}]]
+                }
+            }
         }
     }
 
@@ -266,7 +313,7 @@ for {set row 0} {$row < $array_rows} {incr row} {
 
     # Tie sources to the bus and drains to their tracks
     set spans [dict create]
-    for {set j 0} {$j <= 16} {incr j} {
+    for {set j 0} {$j <= $array_fingers} {incr j} {
         set x [contact_x $array_device 0 $j]
         set net [lindex $nets $j]
         if {$net eq "vdd"} {
@@ -287,32 +334,110 @@ for {set row 0} {$row < $array_rows} {incr row} {
         if {![dict exists $spine_top $net]} {
             dict set spine_top $net $y
         }
+        dict set spine_bottom $net $y
     }
 
-    # Strap the gates, vbp on the active fingers and vdd on the dummies
+    # Group the gates into runs on one net
+    set runs {}
+    for {set finger 0} {$finger < $array_fingers} {incr finger} {
+        set net [lindex $gates $finger]
+        if {[llength $runs] > 0 && [lindex $runs end 0] eq $net} {
+            lset runs end 2 $finger
+        } else {
+            lappend runs [list $net $finger $finger]
+        }
+    }
+
+    # Strap each run's pads with a metal1 bar and tie the bar to its net.
+    # A vdd bar that reaches a row end takes vdd from the end strip only,
+    # as in the dummy rows, and a bar on a drain net joins its drain strips.
     set pad_bottom [lindex [pad $array_device top 0 $top 0] 1]
     set pad_top [lindex [pad $array_device top 0 $top 0] 3]
+    set via_y [expr {$pad_bottom + 23}]
     set left_stripe [contact_x $array_device 0 0]
-    set right_stripe [contact_x $array_device 0 16]
-    if {$active} {
-        set first_active [lindex [pad $array_device top 0 $top 1] 0]
-        set last_active [lindex [pad $array_device top 0 $top 14] 2]
-        rect metal1 $first_active $pad_bottom $last_active $pad_top
-        set left_dummy [lindex [pad $array_device top 0 $top 0] 2]
-        set right_dummy [lindex [pad $array_device top 0 $top 15] 0]
-        rect metal1 [expr {$left_stripe - 23}] $pad_bottom $left_dummy $pad_top
-        rect metal1 $right_dummy $pad_bottom [expr {$right_stripe + 23}] $pad_top
-        set spine [dict get $spine_x vbp]
-        set via_y [expr {$pad_bottom + 23}]
-        rect metal1 [expr {$spine - 32}] [expr {$via_y - 32}] [expr {$spine + 32}] [expr {$via_y + 32}]
-        via1 $spine $via_y
-        via2 $spine $via_y
-        set vbp_bottom $via_y
-    } else {
-        rect metal1 [expr {$left_stripe - 23}] $pad_bottom [expr {$right_stripe + 23}] $pad_top
+    set right_stripe [contact_x $array_device 0 $array_fingers]
+    set vbp_vias {}
+    foreach run $runs {
+        lassign $run net first last
+        set x1 [lindex [pad $array_device top 0 $top $first] 0]
+        set x2 [lindex [pad $array_device top 0 $top $last] 2]
+        if {$first == 0} {
+            set x1 [expr {$left_stripe - 23}]
+        }
+        if {$last == $array_fingers - 1} {
+            set x2 [expr {$right_stripe + 23}]
+        }
+        rect metal1 $x1 $pad_bottom $x2 $pad_top
+
+        if {$net eq "vbp"} {
+            set spine [dict get $spine_x vbp]
+            if {$x1 < $spine && $spine < $x2} {
+                set x $spine
+                via2 $x $via_y
+                set vbp_bottom $via_y
+            } else {
+                set x [gate_x $array_device 0 [expr {($first + $last) / 2}]]
+            }
+            rect metal1 [expr {$x - 32}] [expr {$via_y - 32}] [expr {$x + 32}] [expr {$via_y + 32}]
+            via1 $x $via_y
+            lappend vbp_vias $x
+            continue
+        }
+
+        set ends {}
+        if {$first == 0 && [lindex $nets 0] eq $net} {
+            lappend ends 0
+        }
+        if {$last == $array_fingers - 1 && [lindex $nets end] eq $net} {
+            lappend ends $array_fingers
+        }
+        set inner {}
+        for {set j [expr {$first + 1}]} {$j <= $last} {incr j} {
+            if {$j % 2 == 0 && [lindex $nets $j] eq $net} {
+                lappend inner $j
+            }
+        }
+        if {$net eq "vdd" && [llength $ends] > 0} {
+            set joins $ends
+        } else {
+            set joins [concat $ends $inner]
+        }
+        if {[llength $joins] == 0} {
+            error "scoria_pmos_array: gates $first to $last of row $row on $net meet no strip of their net"
+        }
+        foreach j $joins {
+            set x [contact_x $array_device 0 $j]
+            rect metal1 [expr {$x - 23}] $top [expr {$x + 23}] $pad_top
+        }
     }
-    rect metal1 [expr {$left_stripe - 23}] $top [expr {$left_stripe + 23}] $pad_top
-    rect metal1 [expr {$right_stripe - 23}] $top [expr {$right_stripe + 23}] $pad_top
+
+    # Join the vbp bars of a row on metal2 over the pads
+    if {$active && [lsearch -exact $vbp_vias [dict get $spine_x vbp]] < 0} {
+        error "scoria_pmos_array: the vbp spine meets no vbp bar in row $row"
+    }
+    if {[llength $vbp_vias] > 1} {
+        track $via_y $vbp_vias
+    }
+}
+
+# Run the diode's spine up to the top edge
+set diode_spine [dict get $spine_x vbp_diode]
+rect metal3 [expr {$diode_spine - 30}] [dict get $spine_bottom vbp_diode] [expr {$diode_spine + 30}] $cell_top
+set vbp_diode_pin [list [expr {$diode_spine - 30}] [expr {$cell_top - 200}] [expr {$diode_spine + 30}] $cell_top]
+
+# Report the element counts and the diode's centroid
+set centre_y [expr {-($array_rows - 1) * $row_pitch / 2.0 - $array_height / 2.0}]
+foreach net {p drain0 drain1 drain2 drain3 vbp_diode} {
+    set count [llength [dict get $elements $net]]
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach element [dict get $elements $net] {
+        lassign $element x y
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    puts [format "scoria_pmos_array: %-9s %2d elements, centroid %+.3f um in x and %+.3f um in y from the array's centre" \
+        $net $count [expr {$sum_x / $count / 200.0}] [expr {($sum_y / $count - $centre_y) / 200.0}]]
 }
 
 # Switch row, steering and dump cascodes sharing diffusion in the pattern
@@ -519,13 +644,14 @@ proc pin {name layer area index} {
 
 pin p metal2 $p_pin 1
 pin vbp metal3 $vbp_pin 2
-pin vcas metal3 [dict get $pins vcas] 3
-pin trim3 metal3 [dict get $pins trim3] 4
-pin trim2 metal3 [dict get $pins trim2] 5
-pin trim1 metal3 [dict get $pins trim1] 6
-pin trim0 metal3 [dict get $pins trim0] 7
-pin vdd metal1 [list -$ring_outer $ntap_top $ring_outer $cell_top] 8
-pin vss metal1 [list -$ring_outer $cell_bottom $ring_outer [expr {$ptap_bottom + $ring_tap}]] 9
+pin vbp_diode metal3 $vbp_diode_pin 3
+pin vcas metal3 [dict get $pins vcas] 4
+pin trim3 metal3 [dict get $pins trim3] 5
+pin trim2 metal3 [dict get $pins trim2] 6
+pin trim1 metal3 [dict get $pins trim1] 7
+pin trim0 metal3 [dict get $pins trim0] 8
+pin vdd metal1 [list -$ring_outer $ntap_top $ring_outer $cell_top] 9
+pin vss metal1 [list -$ring_outer $cell_bottom $ring_outer [expr {$ptap_bottom + $ring_tap}]] 10
 
 for {set bit 0} {$bit < 4} {incr bit} {
     set y [expr {$switch_top + [dict get $switch_slot drain$bit]}]
