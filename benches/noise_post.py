@@ -17,6 +17,10 @@ TRANSPARENT = {"xdut", "xcore", "xpsf", "xnsf"}
 # Blocks whose devices are also summed into one figure.
 BLOCKS = ("bias", "trim")
 
+# The vbp diode is drawn inside the core's PMOS array but is the bias's mirror
+# input, so its elements count as one bias device in both views.
+VBP_DIODE = "bias_vbp_diode"
+
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 # The extracted core's devices are renumbered (X0, X1 and on), so each one is
@@ -106,6 +110,8 @@ def extracted_roles(path: Path) -> dict[str, str]:
             role = "mn1"
         elif model == "nfet_01v8" and gate == "vbn":
             role = "mn2"
+        elif gate == "vbp_diode":
+            role = VBP_DIODE
         elif nets == {"vdd"}:
             role = "trim_dummy" if bulk == "vdd" else "dummy"
         elif model == "pfet_01v8" and gate == "vbp":
@@ -123,6 +129,8 @@ def extracted_roles(path: Path) -> dict[str, str]:
 def short_name(path: list[str], roles: dict[str, str] | None = None) -> str:
     if roles and "xcore" in path[:-1] and path[-1] in roles:
         return roles[path[-1]]
+    if "xvbp_diode" in path[:-1]:
+        return VBP_DIODE
     kept = [part for part in path if part not in TRANSPARENT] or path[-1:]
     words = [part[1:] if part.startswith("x") and len(part) > 1 else part for part in kept]
 

@@ -118,3 +118,7 @@ The first cut registered trim_pins straight into trim while the pins were select
 ## Cosimulation under a folder with capitals
 
 The first clean-clone run of the logic and start-up benches, in a temporary folder whose name held capitals, failed at every run: vvp could not open the compiled logic, because ngspice lowercases the strings of a .model line and sim_args named it by its absolute path. The decks now name the compiled logic and the dither file relative to the folder where ngspice runs, the deck writer refuses a relative path with a capital, and the cosimulation test runs its deck under a folder with capitals.
+
+## vbp diode noise booked to the trim DAC
+
+Once the vbp diode was drawn inside the PMOS array, the noise bench at tt on the extracted core booked the diode's 2.34 uVrms to the trim DAC (a trim total of 6.11 uVrms instead of 5.65) and left it out of the bias share (13.41 uVrms). The post script names the extracted core's renumbered devices by their nets, and a pfet_01v8 whose gate was neither vbp nor a switch gate fell through to the DAC's gate drive. On the schematic, the diode's five elements now sat under the core and were listed one by one, outside the bias. The post script now books every device on vbp_diode, in either view, as one bias device, and the bias share at tt is 13.61 uVrms on the extracted core and 13.64 uVrms on the schematic (`signoff sim signoff/scoria_buffer.toml noise --corner tt`, with and without `--schematic`).
