@@ -241,7 +241,7 @@ At tt the dwells' HD2 moves by only 0.08 dB over codes 2 to 7, so the row is met
 
 ## Layout
 
-The core is drawn by two Magic Tcl scripts on the kit's device generators (`make layout`): layout/scoria_pmos_array.tcl draws M_P2 and the DAC's 70 current elements in one common-centroid array with a ring of dummies, the 30 cascode switches and the gate drive, and layout/scoria_core.tcl draws M_P1, M_N1 and M_N2 in their guard rings, places the array and routes the core. The core measures 63.8 um by 64.4 um (4109 um2), is clean in KLayout's and Magic's DRC and matches its schematic in LVS (`signoff run signoff/scoria_core.toml`). Extraction adds 690 fF of wiring capacitance, of which 109 fF is on p.
+The core is drawn by two Magic Tcl scripts on the kit's device generators (`make layout`): layout/scoria_pmos_array.tcl draws the 75 current elements of M_P2, the DAC and the vbp diode in one common-centroid array with a ring of dummies, the 30 cascode switches and the gate drive, and layout/scoria_core.tcl draws M_P1, M_N1 and M_N2 in their guard rings, places the array and routes the core. Every group of the array but the diode has its centroid on the array's centre. The diode's five elements lie in the middle row, one of them at a row end, and their centroid lies 0.13 um from the centre. In a run of `signoff run signoff/scoria_core.toml --only drc,lvs,pex` on revision 796759a, the core measures 65.9 um by 64.4 um (4245 um2), is clean in KLayout's and Magic's DRC and matches its schematic in LVS, and extraction adds 708 fF of wiring capacitance, of which 109 fF is on p.
 
 ![Core layout](layout.png)
 
