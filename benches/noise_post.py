@@ -14,9 +14,9 @@ NAMED = ("rsrc", "mp1", "mp2", "mn1", "mn2")
 # Levels of the hierarchy that add nothing to a device's short name.
 TRANSPARENT = {"xdut", "xcore", "xpsf", "xnsf"}
 
-# The vbp diode is the bias's PMOS mirror input, drawn inside the core's array,
-# and is counted with the bias.
-RENAMED = {"xvbp_diode": "xbias"}
+# The vbp diode is drawn inside the core's PMOS array but is the bias's mirror
+# input, so its elements count as one bias device in both views.
+VBP_DIODE = "bias_vbp_diode"
 
 # Blocks whose devices are also summed into one figure.
 BLOCKS = ("bias", "trim")
@@ -110,8 +110,8 @@ def role(model: str, nets: list[str]) -> str | None:
                           ("vcas", "bias_cas_sink")):
             if net in channel:
                 return name
-    if model == "pfet_01v8" and gate == "vbp_diode":
-        return "bias_pdiode"
+    if gate == "vbp_diode":
+        return VBP_DIODE
     if model == "pfet_01v8" and gate == "vcas":
         return "bias_cas_diode"
     if model == "pfet_01v8" and gate == "vbp":
@@ -152,7 +152,8 @@ def extracted_roles(path: Path) -> dict[str, str]:
 def short_name(path: list[str], roles: dict[str, str] | None = None) -> str:
     if roles and path[:-1] == ["xdut"] and path[-1] in roles:
         return roles[path[-1]]
-    path = [RENAMED.get(part, part) for part in path]
+    if "xvbp_diode" in path[:-1]:
+        return VBP_DIODE
     kept = [part for part in path if part not in TRANSPARENT] or path[-1:]
     words = [part[1:] if part.startswith("x") and len(part) > 1 else part for part in kept]
 

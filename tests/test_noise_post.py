@@ -42,7 +42,7 @@ def test_extracted_devices_take_their_schematic_names(tmp_path):
     assert roles == {"x0": "mp1", "x1": "mn2", "x2": "mp2", "x3": "mn1", "x4": "trim_source",
                      "x5": "trim_steer", "x6": "trim_dump", "x7": "trim_dummy",
                      "x8": "trim_drive", "x9": "bias_diode", "x10": "bias_branch",
-                     "x11": "bias_cas_sink", "x12": "bias_pdiode", "x13": "bias_cas_diode",
+                     "x11": "bias_cas_sink", "x12": "bias_vbp_diode", "x13": "bias_cas_diode",
                      "x14": "bias_dummy", "x15": "bias_filter"}
 
 
@@ -67,7 +67,7 @@ def test_schematic_core_keeps_its_names(tmp_path):
     assert extracted_roles(path) == {}
     totals = {"onoise_total.m.xdut.xcore.xpsf.xmp2_7.msky130_fd_pr__pfet_01v8": 2e-6,
               "onoise_total.m.xdut.xcore.xvbp_diode.xpdiode3.msky130_fd_pr__pfet_01v8": 1e-6}
-    assert contributors(totals, {}) == pytest.approx({"mp2": 2e-6, "bias_pdiode3": 1e-6})
+    assert contributors(totals, {}) == pytest.approx({"mp2": 2e-6, "bias_vbp_diode": 1e-6})
 
 
 def test_a_netlist_without_the_core_fails(tmp_path):
