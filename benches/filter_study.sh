@@ -29,10 +29,16 @@ for squares in ${SQUARES:-22 9 6}; do
   mkdir -p "$work"
   cp -r "$root/circuits" "$root/benches" "$root/scoria" "$root/signoff" "$work/"
 
-  # keep the first squares of each filter capacitor
+  # write the squares of each filter capacitor afresh, whatever the drawn count
   bias=$work/circuits/scoria_bias.spice
-  awk -v keep="$squares" '/^xc[np][0-9]+ / && substr($1, 4) + 0 > keep { next } { print }' \
-    "$root/circuits/scoria_bias.spice" > "$bias"
+  awk -v count="$squares" '
+    /^xc[np][0-9]+ / { next }
+    /^\.ends scoria_bias/ {
+      for (i = 1; i <= count; i++) print "xcn" i " vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30"
+      for (i = 1; i <= count; i++) print "xcp" i " vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30"
+      print ""
+    }
+    { print }' "$root/circuits/scoria_bias.spice" > "$bias"
   total=$(grep -cE "^xc[np][0-9]+ " "$bias" || true)
   if [ "$total" -ne $((2 * squares)) ]; then
     echo "filter_study: $total filter MIM squares in $bias, expected $((2 * squares))" >&2

@@ -51,6 +51,6 @@ The built size of 22 squares needs 44,553 um2 of MIM alone and does not fit. Bot
 
 ## Running the study
 
-You run the study with `make filter_study`. It copies circuits, benches, scoria and signoff into build/filter_study/squaresN for each size, keeps the first N MIM squares of each line in the copy's bias, and runs the noise, settle and trim benches at tt, ss_cold, ss_hot and ff_hot with `signoff sim ... --samples 0 --schematic`. The schematic is used because the drawn layout does not follow the edited copies. The whole study takes about 5 minutes of wall time on four processes.
+You run the study with `make filter_study`. It copies circuits, benches, scoria and signoff into build/filter_study/squaresN for each size, writes N MIM squares on each line into the copy's bias in place of the drawn ones, and runs the noise, settle and trim benches at tt, ss_cold, ss_hot and ff_hot with `signoff sim ... --samples 0 --schematic`. The schematic is used because the drawn layout does not follow the edited copies. The whole study takes about 5 minutes of wall time on four processes.
 
 Note that the trim run ends with a non-zero status at every size, because `--corner` also holds the rows that the configuration keeps to tt (trim_centred, flat_2mhz and flat_20mhz) at the other corners. The script judges each run by its figure lines instead.
