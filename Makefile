@@ -72,18 +72,30 @@ model_params: model
 flow:
 	env -u SIGNOFF_DIR $(PYTHON) benches/flow.py
 
-# core layout from the Magic scripts, in batch, into build/layout
+# macro layout from the Magic scripts, in batch, into build/layout
+# The array, core, bias and buffer are drawn in that order, and the LEF
+# abstract is written from the buffer's GDS.
+LAYOUT_FILES := scoria_core.gds scoria_bias.mag scoria_buffer.gds scoria_buffer.lef
 layout:
-	@rm -f build/layout/scoria_core.gds
+	@rm -f $(addprefix build/layout/,$(LAYOUT_FILES))
 	@set -e; magic="magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc"; \
 	if [ -f layout/scoria_pmos_array.tcl ]; then \
 		echo "== layout/scoria_pmos_array.tcl"; \
 		rm -f build/layout/scoria_pmos_array.mag build/layout/scoria_pmos_array.gds; \
 		$$magic layout/scoria_pmos_array.tcl </dev/null; \
 	fi; \
-	echo "== layout/scoria_core.tcl"; \
-	$$magic layout/scoria_core.tcl </dev/null
-	@test -s build/layout/scoria_core.gds || { echo "error: build/layout/scoria_core.gds was not written"; exit 1; }
+	for script in scoria_core scoria_bias scoria_buffer; do \
+		echo "== layout/$$script.tcl"; \
+		$$magic layout/$$script.tcl </dev/null; \
+	done; \
+	echo "== LEF abstract of scoria_buffer"; \
+	printf '%s\n' "gds read scoria_buffer.gds" "load scoria_buffer" "select top cell" \
+		"lef write scoria_buffer -hide" "quit -noprompt" > build/layout/scoria_buffer_lef.tcl; \
+	(cd build/layout && $$magic scoria_buffer_lef.tcl </dev/null)
+	@for file in $(LAYOUT_FILES); do \
+		test -s build/layout/$$file || { echo "error: build/layout/$$file was not written"; exit 1; }; \
+	done
+	@awk '/^  SIZE/ {print "scoria_buffer.lef: " $$0}' build/layout/scoria_buffer.lef
 
 # picture of the core layout for the documents
 layout_png:

@@ -6,7 +6,7 @@
 * W = 16 um, L = 1 um, PMOS element W = 4 um, L = 1 um), so that each ratio is
 * a count of identical instances and holds over the corners. A longer mirror
 * input would not track the L = 1 um units, so the flicker of the inputs is
-* removed by the two RC filters (corner near 2 kHz) instead.
+* removed by the two RC filters (corner near 4.8 kHz) instead.
 
 * reference diode, one sink unit at iref
 xdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=16.58 ps=16.58
@@ -27,9 +27,11 @@ xccas1 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccas2 vcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Each filter resistor is 20 strips of res_high_po_0p35 at L = 100 um
-* (100.5 kOhm each, 2.01 MOhm in all). Each filter capacitor is 22 MIM
-* squares of 30 um (1.82 pF each, 40.0 pF in all, 19800 um2 drawn), at the
-* generator's largest size. Each line's capacitor returns to the rail of its
+* (100.5 kOhm each, 2.01 MOhm in all). Each filter capacitor is 9 MIM
+* squares of 30 um (1.82 pF each, 16.4 pF in all, 8100 um2 of capacitor),
+* the count that fits the 30,000 um2 macro. The layout draws filter_squares
+* of them a line (layout/scoria_floorplan.tcl) and refuses to build when this
+* file holds another count. Each line's capacitor returns to the rail of its
 * own mirror sources, so that supply ripple does not reach V_GS.
 
 * vbn filter resistor
@@ -64,19 +66,6 @@ xcn6 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn7 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn8 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn9 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn10 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn11 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn12 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn13 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn14 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn15 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn16 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn17 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn18 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn19 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn20 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn21 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn22 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vbp filter resistor
 xrp1 vbp_diode vbp_1 vss sky130_fd_pr__res_high_po_0p35 l=100
@@ -110,18 +99,5 @@ xcp6 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcp7 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcp8 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcp9 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp10 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp11 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp12 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp13 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp14 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp15 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp16 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp17 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp18 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp19 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp20 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp21 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp22 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends scoria_bias

@@ -8,9 +8,4 @@
 xcore in out vbp vbp_diode vbn vcas trim3 trim2 trim1 trim0 vdd vss scoria_core
 xbias iref vbp_diode vbp vbn vcas vdd vss scoria_bias
 
-* wire load estimates on the bias lines
-cwire_vbp vbp vss 50f
-cwire_vbn vbn vss 50f
-cwire_vcas vcas vss 50f
-
 .ends scoria_buffer
