@@ -101,7 +101,7 @@ rect m1 [expr {$island_0 - 1.19}] [expr {$row_a_y - 9.3}] [expr {$island_3 + 1.1
 rect m1 [expr {$island_0 - 1.19}] [expr {$row_b_y + 8.67}] [expr {$island_3 + 1.19}] [expr {$row_b_y + 9.3}]
 
 # Tie sources and dummy drains to a vss bus in each row
-foreach y [list [expr {$row_a_y - 4.0}] [expr {$row_b_y + 2.5}]] {
+foreach y [list [expr {$row_a_y - 2.5}] [expr {$row_b_y + 2.5}]] {
     rect m2 [expr {$island_0 - $strip - 0.2}] [expr {$y - 0.2}] [expr {$island_3 + $strip + 0.2}] [expr {$y + 0.2}]
     foreach x [list $island_0 $island_1 $island_2 $island_3] {
         via1 [expr {$x + $strip}] $y
@@ -132,7 +132,8 @@ foreach {x y x_line} [list \
 }
 
 # Join the input gates on iref, row A's upper pads to row B's lower pads
-# The 8 um sink's pad sits higher, so a short line drops it to the bus.
+# A pad of a narrower island sits nearer its row, and a short line joins
+# it to the bus.
 set gate_a [expr {$row_a_y + $pad}]
 set gate_b [expr {$row_b_y - $pad}]
 set iref_x [expr {$island_1 + $half_pitch}]
@@ -143,18 +144,20 @@ foreach {row index name width drain} $islands {
     if {$drain ne "vss"} {
         set x [island_x $index]
         if {$row eq "A"} {
-            via1 $x $gate_a
+            set y [expr {$row_a_y + $width / 2.0 + 0.32}]
+            set bus $gate_a
         } else {
             set y [expr {$row_b_y - $width / 2.0 - 0.32}]
-            via1 $x $y
-            rect m2 [expr {$x - 0.15}] $gate_b [expr {$x + 0.15}] $y
+            set bus $gate_b
         }
+        via1 $x $y
+        rect m2 [expr {$x - 0.15}] [expr {min($y, $bus)}] [expr {$x + 0.15}] [expr {max($y, $bus)}]
     }
 }
 rect m2 [expr {$iref_x - 0.15}] $gate_a [expr {$iref_x + 0.15}] $gate_b
 
 # Reference diode drain up to its gates
-set y [expr {$row_a_y + 6.0}]
+set y [expr {$row_a_y + 1.0}]
 via1 [expr {$island_1 - $strip}] $y
 rect m2 [expr {$island_1 - $strip - 0.15}] $y [expr {$island_1 - $strip + 0.15}] $gate_a
 

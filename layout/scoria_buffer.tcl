@@ -48,18 +48,16 @@ rect m4 $rise_x [expr {$y - 0.2}] [expr {$rise_x + 0.9}] [expr {[dict get $row_y
 pin vbp m4 $rise_x [expr {$y - 0.2}] [expr {$rise_x + 0.6}] [expr {$y + 0.4}]
 
 # vbp_diode from the core's pin along the top of the core to the mirror
-if {[dict exists $core_pins vbp_diode]} {
-    lassign [dict get $core_pins vbp_diode] layer x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2.0}]
-    set y [expr {$core_y2 - 0.35}]
-    via2 $x $y
-    set x_spine [island_x 2]
-    set y_run [expr {$core_y2 + 0.6}]
-    rect m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y_run + 0.2}]
-    rect m2 [expr {$x - 0.15}] [expr {$y_run - 0.2}] [expr {$x_spine + 0.15}] [expr {$y_run + 0.2}]
-    rect m2 [expr {$x_spine - 0.15}] [expr {$core_y2 - 0.55}] [expr {$x_spine + 0.15}] [expr {$y_run + 0.2}]
-    pin vbp_diode m2 [expr {$x_spine - 3.0}] [expr {$y_run - 0.2}] [expr {$x_spine - 2.6}] [expr {$y_run + 0.2}]
-}
+lassign [dict get $core_pins vbp_diode] layer x1 y1 x2 y2
+set x [expr {($x1 + $x2) / 2.0}]
+set y [expr {$core_y2 - 0.35}]
+via2 $x $y
+set x_spine [island_x 2]
+set y_run [expr {$core_y2 + 0.6}]
+rect m2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y_run + 0.2}]
+rect m2 [expr {$x - 0.15}] [expr {$y_run - 0.2}] [expr {$x_spine + 0.15}] [expr {$y_run + 0.2}]
+rect m2 [expr {$x_spine - 0.15}] [expr {$core_y2 - 0.55}] [expr {$x_spine + 0.15}] [expr {$y_run + 0.2}]
+pin vbp_diode m2 [expr {$x_spine - 3.0}] [expr {$y_run - 0.2}] [expr {$x_spine - 2.6}] [expr {$y_run + 0.2}]
 
 # vcas from the bias track up into the core's pin
 lassign [dict get $core_pins vcas] layer x1 y1 x2 y2

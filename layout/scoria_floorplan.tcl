@@ -112,7 +112,7 @@ if {![file exists $core_mag]} {
 }
 set core_pins [read_labels $core_mag]
 set core_uses [read_uses $core_mag]
-foreach name {in out vbp vbn vcas trim3 trim2 trim1 trim0 vdd vss} {
+foreach name {in out vbp vbp_diode vbn vcas trim3 trim2 trim1 trim0 vdd vss} {
     if {![dict exists $core_pins $name]} {
         puts stderr "error: scoria_core has no pin $name"
         exit 1
