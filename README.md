@@ -58,7 +58,7 @@ The top level is `.subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 vdd 
 
 You need the tools of this machine kind on PATH: ngspice 45, Magic, KLayout and netgen, OpenVAF, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off command, which judges every row of the specification.
 
-- `make layout` runs the Magic scripts in layout/ and writes the core's GDS into build/layout/.
+- `make layout` runs the Magic scripts in layout/ (array, core, bias, then the scoria_buffer macro), writes the macro's GDS and its LEF abstract into build/layout/, and prints the macro's outline and area.
 - `make model` compiles the Verilog-A model with OpenVAF into build/model/, and `make model_params` refits its tt parameter card, model/scoria_buffer_tt.mod, from the model bench.
 - `make flow` runs the search logic through the OpenROAD flow by hand, into build/flow/.
 - `make` builds the layout and runs the analog benches of signoff/scoria_buffer.toml at the typical corner.
@@ -67,7 +67,7 @@ You need the tools of this machine kind on PATH: ngspice 45, Magic, KLayout and 
 | Configuration | What it judges |
 | --- | --- |
 | signoff/scoria_buffer.toml | every row of the specification, with the locked limits, on the extracted core, the Verilog-A model and the search logic, and the project rows for headroom, the trim range, the start-up search and the power-up time |
-| signoff/scoria_core.toml | the drawn core alone: DRC, LVS, its area and its THD, and the planted layout fault |
+| signoff/scoria_macro.toml | the drawn macro, scoria_buffer: DRC, LVS, LEF, its area and its THD, and the planted layout faults |
 | signoff/scoria_blocks.toml | the trim DAC and the bias block on their own benches |
 | signoff/scoria_crossing.toml | the buffer at slow N with fast P, 85 C and 1.7 V |
 
@@ -80,7 +80,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | Folder | Contents |
 | --- | --- |
 | circuits/ | SPICE subcircuits, one block a file, and the script that writes the trim DAC |
-| layout/ | Magic Tcl scripts that draw the core |
+| layout/ | Magic Tcl scripts that draw the core, the bias and the scoria_buffer macro |
 | benches/ | ngspice decks and their post scripts, the trim sweep, hand analysis, model, logic, start-up and flow commands, the block decks, the crossings configuration |
 | model/ | the Verilog-A model and its fitted tt parameter card |
 | logic/ | the start-up trim search in SystemVerilog, its d_cosim wrapper, its Icarus testbenches and its flow configuration |

@@ -122,3 +122,11 @@ The first clean-clone run of the logic and start-up benches, in a temporary fold
 ## vbp diode noise booked to the trim DAC
 
 Once the vbp diode was drawn inside the PMOS array, the noise bench at tt on the extracted core booked the diode's 2.34 uVrms to the trim DAC (a trim total of 6.11 uVrms instead of 5.65) and left it out of the bias share (13.41 uVrms). The post script names the extracted core's renumbered devices by their nets, and a pfet_01v8 whose gate was neither vbp nor a switch gate fell through to the DAC's gate drive. On the schematic, the diode's five elements now sat under the core and were listed one by one, outside the bias. The post script now books every device on vbp_diode, in either view, as one bias device, and the bias share at tt is 13.61 uVrms on the extracted core and 13.64 uVrms on the schematic (`signoff sim signoff/scoria_buffer.toml noise --corner tt`, with and without `--schematic`).
+
+## Filter resistors could not go under the MIM
+
+The macro was planned with the two filter resistors under the MIM squares. The foundry's periphery rule capm.10 says that a MIM capacitor must not straddle poly, li1 or met1, and a 100 um strip cannot lie inside a 30 um square, so every strip would straddle a capacitor edge. The kit's newer KLayout deck and Magic's rules do not check capm.10, so a layout with the strips under the squares would have passed DRC here while breaking the foundry's rule. The 40 strips (two blocks of 16.1 by 104.2 um) now stand in a column right of the squares, with one vbn square over them, and the macro measures 29,795 um2 where the plan aimed at 28,500 um2 (`signoff run signoff/scoria_macro.toml`, layout).
+
+## Merged guard rings across generator cells
+
+The mirror inputs are single-finger islands one ring pitch apart, so that neighbouring guard rings share a tap. Placed as generator cells, the shared taps overlapped between cells, and Magic's full DRC of the macro reported 416 shapes that "can't abut or partially overlap between subcells". The bias script now places every device in a scratch cell and flattens it into the bias cell before it draws any wiring, as the array script does, and Magic's full DRC of the macro finds no error (same run).
