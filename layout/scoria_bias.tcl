@@ -269,20 +269,29 @@ proc neighbours {first second} {
     return [expr {$step + abs($column_a - $column_b) == 1}]
 }
 
-# Fill the plate where four squares of one plate meet
-proc fill_corners {slots} {
+# Fill the plate between four slots that meet at a corner, where two
+# diagonal squares share a plate and no square of the other plate is among
+# the four. The fill reaches 1 um into each slot, which closes the notch
+# that an empty slot would leave within 1.2 um of two plates (capm.2b).
+proc fill_corners {slots used} {
     set rows {L1 L2 U1 U2 U3}
-    foreach slot $slots {
-        if {$slot eq "S"} {
-            continue
-        }
-        lassign [split $slot /] row column
-        set above [lindex $rows [expr {[lsearch $rows $row] + 1}]]
-        set right [expr {$column + 1}]
-        if {$above ne {} && "$row/$right" in $slots && "$above/$column" in $slots && "$above/$right" in $slots} {
-            lassign [slot_area $slot] x1 y1 x2 y2
-            lassign [slot_area $above/$right] x3 y3 x4 y4
-            rect m3 $x2 $y2 $x3 $y3
+    foreach row [lrange $rows 0 end-1] above [lrange $rows 1 end] {
+        for {set column 0} {$column < 4} {incr column} {
+            set right [expr {$column + 1}]
+            set block [list $row/$column $row/$right $above/$column $above/$right]
+            set other 0
+            foreach slot $block {
+                if {$slot ni $slots && $slot in $used} {
+                    incr other
+                }
+            }
+            set diagonal [expr {([lindex $block 0] in $slots && [lindex $block 3] in $slots)
+                || ([lindex $block 1] in $slots && [lindex $block 2] in $slots)}]
+            if {$diagonal && $other == 0} {
+                lassign [slot_area $row/$column] x1 y1 x2 y2
+                lassign [slot_area $above/$right] x3 y3 x4 y4
+                rect m3 [expr {$x2 - 1.0}] [expr {$y2 - 1.0}] [expr {$x3 + 1.0}] [expr {$y3 + 1.0}]
+            }
         }
     }
 }
@@ -311,7 +320,7 @@ foreach group [list {*}$plates {*}[dict values $lines]] layer {m3 m3 m4 m4 m4} {
     }
 }
 foreach group $plates {
-    fill_corners $group
+    fill_corners $group [concat {*}$plates]
 }
 
 # vbp_diode from the mirror to the first strip of its resistor
@@ -325,23 +334,24 @@ rect m2 [expr {$iref_x - 0.15}] $core_y1 [expr {$head + 0.2}] [expr {$track_iref
 rect m1 [expr {$head - 0.125}] [expr {$track_iref - 0.08}] [expr {$head + 0.125}] $head_bottom
 via1 $head [expr {$track_iref + 0.05}]
 
-# vbn from the last strip up to square S
+# vbn from the last strip over to the line's first square
 set head [lindex $vbn_filter_heads end]
 set y [expr {$head_bottom + 1.0}]
+set y_run [expr {$head_bottom + 3.0}]
 stack $head $y 1 4
-lassign [slot_area S] left bottom right top
-rect m4 [expr {$head - 0.25}] $y [expr {$head + 0.25}] [expr {$bottom + 2.0}]
-rect m4 [expr {$right - 2.0}] [expr {$bottom + 1.5}] [expr {$head + 0.25}] [expr {$bottom + 2.0}]
+lassign [slot_area [lindex $vbn_slots 0]] left bottom right top
+rect m4 [expr {$head - 0.25}] $y [expr {$head + 0.25}] [expr {$y_run + 0.25}]
+rect m4 [expr {$right - 2.0}] [expr {$y_run - 0.25}] [expr {$head + 0.25}] [expr {$y_run + 0.25}]
 
-# vbp from the last strip up to the row U3 square of column 4 on metal5
+# vbp from the last strip up to the line's first square on metal5
 set head [lindex $vbp_filter_heads end]
 stack $head $y 1 5
-lassign [slot_area U3/4] left bottom right top
-set y_top [expr {($bottom + $top) / 2.0}]
-set x_left [expr {($left + $right) / 2.0}]
-rect m5 [expr {$head - 0.8}] [expr {$y - 0.8}] [expr {$head + 0.8}] [expr {$y_top + 0.8}]
-rect m5 [expr {$x_left - 0.8}] [expr {$y_top - 0.8}] [expr {$head + 0.8}] [expr {$y_top + 0.8}]
-via4 $x_left $y_top
+lassign [slot_area [lindex $vbp_slots 0]] left bottom right top
+set y_square [expr {($bottom + $top) / 2.0}]
+set x_square [expr {($left + $right) / 2.0}]
+rect m5 [expr {$head - 0.8}] [expr {$y - 0.8}] [expr {$head + 0.8}] [expr {$y_square + 0.8}]
+rect m5 [expr {$x_square - 0.8}] [expr {$y_square - 0.8}] [expr {$head + 0.8}] [expr {$y_square + 0.8}]
+via4 $x_square $y_square
 
 # vcas diode, source tied to the well ring and the ring to a vdd strap
 # The strap runs down the macro's left edge from the row U1 plate.

@@ -27,10 +27,10 @@ proc pin {name layer x1 y1 x2 y2 {index 0}} {
         [expr {$index > 0 ? "pin" : "label"}] $name $layer $x1 $x2 $y1 $y2]
 }
 
-# vbn from the core's pin over the mirror to the column 3 squares
+# vbn from the core's pin over the mirror to the line's first square
 lassign [pin_centre vbn] x y
 stack $x $y 1 4
-set x_end [expr {[column_x 3] + 1.0}]
+set x_end [expr {[column_x [lindex [split [lindex $vbn_slots 0] /] 1]] + 1.0}]
 rect m4 [expr {$x - 0.2}] [expr {$y - 0.3}] $x_end [expr {$y + 0.3}]
 pin vbn m4 [expr {$x_end - 6.0}] [expr {$y - 0.3}] [expr {$x_end - 5.4}] [expr {$y + 0.3}]
 

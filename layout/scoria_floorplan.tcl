@@ -185,11 +185,14 @@ set strip_bottom [expr {$core_y1 + 0.4}]
 set strip_gap 1.0
 
 # Square slots, in the order each line takes them
-# Slot S sits over the resistors, beside U2 of column 4.
-set vbn_slots {L1/3 L1/4 L2/3 L2/4 U1/3 U1/4 U2/3 U2/4 S}
-set vbp_slots {U1/0 U2/0 U2/1 U2/2 U3/0 U3/1 U3/2 U3/3 U3/4}
+# A line's wires (the core's pin and the resistor's end) land on its first
+# slot, and every later slot touches one taken before it, so that any count
+# of squares stays one connected line. Slot S sits over the resistors,
+# beside U2 of column 4.
+set vbn_slots {L1/4 L1/3 L2/4 L2/3 U1/4 U1/3 U2/4 U2/3 S}
+set vbp_slots {U1/0 U2/0 U3/0 U2/1 U3/1 U2/2 U3/2 U3/3 U3/4}
 set vcas_slots {U1/1 U1/2}
-if {$filter_squares > [llength $vbn_slots]} {
-    puts stderr "error: the floorplan holds at most [llength $vbn_slots] squares a line"
+if {$filter_squares < 3 || $filter_squares > [llength $vbn_slots]} {
+    puts stderr "error: the floorplan holds 3 to [llength $vbn_slots] squares a line, and the supply pins need row U3"
     exit 1
 }
