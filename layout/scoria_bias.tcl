@@ -289,7 +289,7 @@ proc fill_corners {slots used} {
                 || ([lindex $block 1] in $slots && [lindex $block 2] in $slots)}]
             if {$diagonal && $other == 0} {
                 lassign [slot_area $row/$column] x1 y1 x2 y2
-                lassign [slot_area $above/$right] x3 y3 x4 y4
+                lassign [slot_area $above/$right] x3 y3
                 rect m3 [expr {$x2 - 1.0}] [expr {$y2 - 1.0}] [expr {$x3 + 1.0}] [expr {$y3 + 1.0}]
             }
         }
