@@ -25,7 +25,7 @@ xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
 .control
 set num_threads=1
 
-* The filters are 2 MOhm into 40 pF (80 us), so 2 ms leaves well under 1 uV.
+* The filters are 2 MOhm into 16.4 pF (33 us), so 2 ms leaves well under 1 uV.
 tran 1u 2m 0 2u
 
 * time of the last exit from 1 mV around each line's final value
