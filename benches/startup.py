@@ -15,17 +15,24 @@ from scoria.search_metric import RESOLUTION_SEEDS, dither_spread, waveform_from 
 from scoria.thd import Harmonics, best_code, read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
-# The dwell is 32 times shorter than the product's 16384 samples, so a 10-bit
-# converter's quantization noise would rank the codes 5.7 times worse than the
-# product's search does, which at HD2 near -60 dB is about 3 dB. The bench's
+# The dwell is 64 times shorter than the product's 16384 samples, so a 10-bit
+# converter's quantization noise would rank the codes 8 times worse than the
+# product's search does, which at HD2 near -60 dB is about 4 dB. The bench's
 # converter quantizes at 16 bits, with the logic built for it, so that the
 # ranking is set by the circuit and the logic; the shares below say how a 10-bit
 # converter would fare at this dwell and at the product's.
-SETTINGS = replace(cosim.STARTUP, sample_bits=16, code_wait=128)
+# The tone is 33/256 of the clock rather than the product's 65/512, so that a
+# dwell of 256 samples still holds every phase. That halves the transistor run
+# on the extracted macro (design notes, "Start-up bench on the macro").
+SETTINGS = replace(cosim.STARTUP, sample_bits=16, code_wait=128, phase_bits=8, tone_step=33,
+                   dwell_log2=8)
 COMMON_MODE = 0.25
 AMPLITUDE = 0.2
 # transient step limit, which is the output grid too, in points a tone period
 STEPS_PER_PERIOD = 64
+# The extracted macro's dummies and single-finger devices take 2.5 times the
+# schematic's load time a step, so the run lets ngspice bypass a device whose
+# voltages have not moved.
 
 LEVELS = ["v(done_level)"] + [f"v(trim{bit}_level)" for bit in (3, 2, 1, 0)]
 
@@ -48,7 +55,7 @@ xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
 {cosim.search_lines(settings, "samp", cosim.dither_file_lines(settings, settings.stop, folder),
                     [(0.0, False), (settings.release, True)], [(0.0, True)],
                     [(0.0, cosim.NOMINAL_CODE)], vvp, folder)}
-{cosim.transient_control(["v(samp)"] + LEVELS, step, settings.stop, step)}
+{cosim.transient_control(["v(samp)"] + LEVELS, step, settings.stop, step, bypass=True)}
 .end
 """
 

@@ -270,10 +270,16 @@ def search_lines(settings: Settings, node: str, dither: str,
 {logic_lines(vvp, settings, run_folder)}"""
 
 
-def transient_control(saved: Sequence[str], step: float, stop: float, grid: float) -> str:
-    """Options and control block of a search transient that writes the saved levels to tran.txt."""
+def transient_control(saved: Sequence[str], step: float, stop: float, grid: float,
+                      bypass: bool = False) -> str:
+    """Options and control block of a search transient that writes the saved levels to tran.txt.
+
+    With bypass, a device whose terminal voltages moved less than the tolerances
+    keeps its last evaluation.
+    """
     names = " ".join(saved)
-    return f""".options method=gear reltol=1e-4
+    options = "method=gear reltol=1e-4" + (" bypass=1" if bypass else "")
+    return f""".options {options}
 .save {names}
 
 .control
