@@ -28,9 +28,9 @@ signoff: layout model
 		signoff run $$config; \
 	done
 
-# shortest benches at the crossings of the ranges, outside CI
+# shortest benches at the crossings of the ranges on the extracted macro, outside CI
 CROSSINGS := ss_cold_rc_low,ff_hot_low_supply,ff_hot_rc_high,slow_n_fast_p,fast_n_slow_p
-crossings:
+crossings: layout
 	@for bench in tran trim op ac; do \
 		echo "== $$bench ($(CROSSINGS))"; \
 		signoff sim benches/crossings/scoria_crossings.toml $$bench --corner $(CROSSINGS) \

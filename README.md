@@ -21,38 +21,40 @@ The buffer is a cascade-complementary source follower (CCSF). A PMOS follower wh
 
 ## Results
 
-Every figure below comes from one run of `make signoff` (every configuration in signoff/) on revision 319aa5f of 2026-12-25, the same run as the datasheet's. The core (both followers, their current sources and the trim DAC) is the extracted layout with wiring capacitance, and the bias block and the reference follower are schematics. In that run signoff/scoria_buffer.toml, signoff/scoria_core.toml and signoff/scoria_blocks.toml end in SIGNOFF PASS, and signoff/scoria_crossing.toml ends in SIGNOFF OPEN, because its headroom row stands unmet in [signoff/pending](signoff/pending) after three recorded attempts. The whole run takes 34 to 38 minutes on 8 cores, most of it the four whole-circuit start-up runs (18 to 23 minutes side by side) and the logic bench around the model with its planted fault (about 9 minutes each).
+Every figure below comes from one clean-clone run of `.ci/run` (which builds everything and runs `signoff run` on every configuration in signoff/) on revision @REV@ of 2026-12-25, the same run as the datasheet's. The whole macro, the core and the bias, is the extracted layout with wiring capacitance, and only the reference follower of the comparison row is a schematic. In that run signoff/scoria_buffer.toml, signoff/scoria_macro.toml and signoff/scoria_blocks.toml end in SIGNOFF PASS, and signoff/scoria_crossing.toml ends in SIGNOFF OPEN, because its headroom row stands unmet in [signoff/pending](signoff/pending) after three recorded attempts.
 
 | Row | Limit | Worst figure | Where | Source |
 | --- | --- | --- | --- | --- |
-| THD at 10 MHz, best trim code | at most -48 dB | -57.5 dB | ss_cold, code 0 | extracted core |
-| THD at 10 MHz, nominal code 8 | at most -48 dB | -66.0 dB | tt | extracted core |
-| Improvement over an NMOS follower alone | at least 8 dB | 14.7 dB | tt | extracted core, schematic reference |
-| THD at 2 MHz against 10 MHz | within 6 dB | 3.0 dB | tt, code 5 | extracted core |
-| THD at 20 MHz against 10 MHz | within 6 dB | 4.1 dB | tt, code 5 | extracted core |
-| -3 dB bandwidth into the load | at least 120 MHz | 306 MHz | ss_hot | extracted core |
-| Output noise, 1 kHz to 20 MHz | at most 150 uVrms | 34.0 uVrms | ff_hot | extracted core, .noise |
-| Supply power | at most 2 mW | 1.44 mW | tt | extracted core |
-| Mismatch, 30 fixed seeds, code 8 | at most -45 dB | -65.7 dB | tt | extracted core, schematic bias |
-| Hand analysis against the simulated optimum | within 50 mV | 11.9 mV | tt | extracted core |
-| Model HD2 at 10 MHz against the transistors | within 3 dB | 0.04 dB | tt, code 5 | Verilog-A model against the extracted core |
+| THD at 10 MHz, best trim code | at most -48 dB | -57.9 dB | ss_cold, code 0 | extracted macro |
+| THD at 10 MHz, nominal code 8 | at most -48 dB | -66.3 dB | tt | extracted macro |
+| Improvement over an NMOS follower alone | at least 8 dB | 15.0 dB | tt | extracted macro, schematic reference |
+| THD at 2 MHz against 10 MHz | within 6 dB | 2.4 dB | tt, code 8 | extracted macro |
+| THD at 20 MHz against 10 MHz | within 6 dB | 3.7 dB | tt, code 8 | extracted macro |
+| -3 dB bandwidth into the load | at least 120 MHz | 301 MHz | ss_hot | extracted macro |
+| Output noise, 1 kHz to 20 MHz | at most 150 uVrms | 38.4 uVrms | ff_hot | extracted macro, .noise |
+| Supply power | at most 2 mW | 1.44 mW | tt | extracted macro |
+| Mismatch, 30 fixed seeds, code 8 | at most -45 dB | -66.1 dB | tt | extracted macro |
+| Hand analysis against the simulated optimum | within 50 mV | 14.8 mV | tt | extracted macro |
+| Model HD2 at 10 MHz against the transistors | within 3 dB | 0.02 dB | tt, code 8 | Verilog-A model against the extracted macro |
 | Failures of the trim search's bench | none | 0 of 6 checks | tt | search logic around the model |
 | Outputs unknown after reset | none | 0 | | search logic in Icarus |
 | Setup and hold slack at 80 MHz, 5% derate | at least 0 ns | +2.33 ns and +0.08 ns | slow and fast corners | routed search logic, OpenROAD flow |
 | Routing violations | none | 0 | | routed search logic |
-| Start-up search against its own best dwell (project row) | within 1 code | 1 code | tt | extracted core with the search logic |
-| Bias lines within 1 mV after power-up (project row) | at most 0.8 ms | 0.74 ms | ss_hot | extracted core |
-| Headroom, least V_DS - V_Dsat (project row) | at least 0.1 V | 0.104 V | ss_cold, DAC unit at the crest | extracted core |
-| Trim minimum inside the range (project row) | at least 2 codes from an end | 5 codes | tt | extracted core |
-| THD at 10 MHz after trim (stretch) | at most -55 dB | -66.1 dB | tt | extracted core |
-| THD at 50 MHz after trim (stretch) | at most -45 dB | -44.6 dB, missed | ss_cold | extracted core |
-| Core area (project row) | at most 4500 um2 | 4109 um2 | | layout |
+| Start-up search against its own best dwell (project row) | within 1 code | @STARTUP@ | @STARTUP_WHERE@ | extracted macro with the search logic |
+| Bias lines within 1 mV after power-up (project row) | at most 0.8 ms | 0.34 ms | ss_hot | extracted macro |
+| Headroom, least V_DS - V_Dsat (project row) | at least 0.1 V | 0.104 V | ss_cold, DAC unit at the crest | extracted macro |
+| Trim minimum inside the range (project row) | at least 2 codes from an end | 7 codes | tt | extracted macro |
+| THD at 10 MHz after trim (stretch) | at most -55 dB | -66.3 dB | tt | extracted macro |
+| THD at 50 MHz after trim (stretch) | at most -45 dB | -45.1 dB | ss_cold | extracted macro |
+| Macro area (project row) | at most 30,000 um2 | 29,795 um2 | | layout |
 
-The core is clean in DRC (KLayout and Magic) and matches its schematic in LVS. At slow N with fast P, 85 C and 1.7 V, a crossing that signoff/scoria_crossing.toml holds in CI, THD after trim meets -48 dB (-49.7 dB) but M_N2 keeps only 6.5 mV of headroom at the trough at code 0. That row and the DAC's steering switches, which leave saturation at the slow crest, are listed in signoff/pending. The typical THD-against-code curve is flat (1.2 dB over all codes), flatter than the start-up search can rank with a 10-bit converter, so at tt the search returns one of several codes within a fraction of a dB of the best; the datasheet gives the search's resolution, and signoff/pending says how the logic bench judges it.
+The macro is clean in DRC (KLayout and Magic), matches circuits/scoria_buffer.spice in LVS, and its LEF abstract passes signoff's check. Noise stays under half its limit at every corner with the smaller filters (16.4 pF a line, chosen in the datasheet's filter study). At slow N with fast P, 85 C and 1.7 V, a crossing that signoff/scoria_crossing.toml holds in CI, THD after trim meets -48 dB (-49.7 dB) but M_N2 keeps only 6.5 mV of headroom at the trough at code 0. That row and the DAC's steering switches, which leave saturation at the slow crest, are listed in signoff/pending. The typical THD-against-code curve is flat (1.0 dB over all codes), flatter than the start-up search can rank with a 10-bit converter, so at tt the search returns one of several codes within a fraction of a dB of the best; the datasheet gives the search's resolution, and signoff/pending says how the logic bench judges it.
+
+CI runs on a machine with 8 cores here, and a later machine may have only 2. The clean-clone run above took @WALL@ minutes of wall time and @CPU@ minutes of processor time (`/usr/bin/time` on `.ci/run`, user plus system), within the 120 minutes of processor time that CI allows. Most of it is the four whole-circuit start-up runs, the logic bench around the model, the trim sweeps at four corners and the OpenROAD flow.
 
 ## Using it
 
-The top level is `.subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 vdd vss` in [circuits/scoria_buffer.spice](circuits/scoria_buffer.spice). Feed 10 uA into iref, drive the trim pins to 0 or vdd, and keep the input at 0.25 V common mode. The trim code comes either from your own pins or from the start-up trim search, `scoria_trim_search` in [logic/rtl/scoria_trim_search.sv](logic/rtl/scoria_trim_search.sv), which runs on the converter's 80 MHz sample clock, reads its 10-bit samples of a calibration tone at 65/512 of the clock and keeps the code with the least second harmonic. A Verilog-A model of the buffer with its load, [model/scoria_buffer.va](model/scoria_buffer.va), takes the trim code as an input and is fitted at tt. The datasheet has the ports, the operating point at each corner, the recorded trim sweeps, the search's interface and timing, and the model's agreement.
+The IP is one drawn macro, scoria_buffer, of 187.955 by 158.200 um, whose top level is `.subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 vdd vss` in [circuits/scoria_buffer.spice](circuits/scoria_buffer.spice). `make layout` draws it and writes its GDS and LEF abstract into build/layout/. Its pins sit on metal at the macro's edge: in and out on metal4 at the left, iref on metal2 and trim3 to trim0 on metal3 at the bottom, and vdd and vss on the metal3 plates of the filter capacitors, as the datasheet's pin table gives. Feed 10 uA into iref, drive the trim pins to 0 or vdd, and keep the input at 0.25 V common mode. The trim code comes either from your own pins or from the start-up trim search, `scoria_trim_search` in [logic/rtl/scoria_trim_search.sv](logic/rtl/scoria_trim_search.sv), which runs on the converter's 80 MHz sample clock, reads its 10-bit samples of a calibration tone at 65/512 of the clock and keeps the code with the least second harmonic. A Verilog-A model of the buffer with its load, [model/scoria_buffer.va](model/scoria_buffer.va), takes the trim code as an input and is fitted at tt. The datasheet has the ports, the operating point at each corner, the recorded trim sweeps, the search's interface and timing, and the model's agreement.
 
 ## Commands
 
@@ -71,7 +73,7 @@ You need the tools of this machine kind on PATH: ngspice 45, Magic, KLayout and 
 | signoff/scoria_blocks.toml | the trim DAC and the bias block on their own benches |
 | signoff/scoria_crossing.toml | the buffer at slow N with fast P, 85 C and 1.7 V |
 
-`make crossings` runs the shortest benches at five more crossings of the specification's ranges, outside CI (see [doc/crossings.md](doc/crossings.md)). `make clean_current` compares trim codes 0, 1, 2, 4, 8 and 15 with the same current from M_P2 alone, and `make balance` places a balance capacitor on p, both outside CI. `make plots` and `make layout_png` redraw the datasheet's pictures, and `make rows` prints its table of rows, from the last run. CI runs `.ci/run`, which installs what it needs and calls `make test`.
+`make crossings` runs the shortest benches at five more crossings of the specification's ranges, outside CI (see [doc/crossings.md](doc/crossings.md)). `make clean_current` compares trim codes 0, 1, 2, 4, 8 and 15 with the same current from M_P2 alone, `make balance` places a balance capacitor on p, and `make filter_study` runs the noise, settle and trim benches with 22, 9 and 6 filter squares a line, all outside CI. `make plots` and `make layout_png` redraw the datasheet's pictures, and `make rows` prints its table of rows, from the last run. CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
