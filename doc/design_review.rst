@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the lecture-note formulas and the kit's binned model parameters, and reported the faults below, each with its failing case. A second reading of the plan against the specification added S1 and S2. The first cut was then reviewed from its netlists and waveforms (D1 to D7), the plan as changed after that review once more (E1 to E5), and the cascode-steered DAC with its vcas line once it was drawn (F1 and F2), by a reviewer who had no part in it and worked from scratch simulations of the extracted core. The landing of the start-up search, its benches and its flow was read by one more reviewer with no part in it, who worked from the sources, the recorded logs and Icarus testbenches of its own, including an exact reference of the squaring and comparison (G1 to G3). The plan's sections on the macro and on a later power-down mode were read by one more reviewer with no part in them, by hand against the built netlists (H1 to H5). The last column names the test or run that covers each case now, and says so where none does yet. Figures in it come from `make signoff` with the core extracted, unless a row names another run.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the lecture-note formulas and the kit's binned model parameters, and reported the faults below, each with its failing case. A second reading of the plan against the specification added S1 and S2. The first cut was then reviewed from its netlists and waveforms (D1 to D7), the plan as changed after that review once more (E1 to E5), and the cascode-steered DAC with its vcas line once it was drawn (F1 and F2), by a reviewer who had no part in it and worked from scratch simulations of the extracted core. The landing of the start-up search, its benches and its flow was read by one more reviewer with no part in it, who worked from the sources, the recorded logs and Icarus testbenches of its own, including an exact reference of the squaring and comparison (G1 to G3). The plan's sections on the macro and on a later power-down mode were read by one more reviewer with no part in them, by hand against the built netlists (H1 to H5). The last column names the test or run that covers each case now, and says so where none does yet. Figures in rows R1 to G3 come from `make signoff` on revision 319aa5f, with the core extracted and the bias a schematic with 40 pF filters, unless a row names another run; the datasheet gives every figure again from the run on the whole extracted macro. Figures in rows H1 to H5 come from that run.
 
 .. list-table::
    :header-rows: 1

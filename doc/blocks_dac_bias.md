@@ -1,6 +1,6 @@
 # Trim DAC and bias distribution
 
-The bias distribution takes the 10 uA reference at iref into one NMOS diode. That diode drives vbn for the NMOS follower's sink through an RC filter. It also drives a two-unit NMOS branch that pulls 20 uA out of a five-element PMOS diode, whose gate is filtered in the same way onto vbp, and half a sink unit that pulls 5 uA out of a narrow PMOS diode, which makes vcas. The vcas line is decoupled to vdd and not filtered.
+The bias distribution takes the 10 uA reference at iref into one NMOS diode. That diode drives vbn for the NMOS follower's sink through an RC filter. It also drives a two-unit NMOS branch that pulls 20 uA out of a five-element PMOS diode, whose gate is filtered in the same way onto vbp, and half a sink unit that pulls 5 uA out of a narrow PMOS diode, which makes vcas. The five-element diode (scoria_vbp_diode) is drawn inside the core's PMOS array beside the elements it mirrors, so scoria_bias reaches it through its port vbp_diode. The vcas line is decoupled to vdd and not filtered.
 
 The trim DAC hangs 15 PMOS units on vbp in binary groups of 1, 2, 4 and 8. Each unit has a steering switch to p and a dump switch to vss. The conducting switch of a pair has its gate at vcas and the other one has its gate at vdd, so the switches are cascodes in saturation. The unit drains then sit at vcas plus the switch's V_SG and do not follow p, and a steered unit loads p with one switch drain only. Because the DAC steers its current rather than switching it off, the supply current does not depend on the code.
 
@@ -10,7 +10,7 @@ Every mirror device is a copy of one of two unit instances, and every ratio is a
 
 | Unit | Device | Instance | Current | Where |
 | --- | --- | --- | --- | --- |
-| PMOS element | sky130_fd_pr__pfet_01v8 | W = 4 um, L = 1 um | 4 uA | M_P2 (40), DAC (30, two a unit), bias PMOS diode (5) |
+| PMOS element | sky130_fd_pr__pfet_01v8 | W = 4 um, L = 1 um | 4 uA | M_P2 (40), DAC (30, two a unit), vbp diode (5, scoria_vbp_diode in the core's array) |
 | NMOS unit | sky130_fd_pr__nfet_01v8 | W = 16 um, L = 1 um | 10 uA | M_N2 (one device of 50 fingers), bias diode (1), vbp branch (2) |
 | vcas sink | sky130_fd_pr__nfet_01v8 | W = 8 um, L = 1 um | 5 uA | bias |
 | Steering and dump switch | sky130_fd_pr__pfet_01v8 | W = 4 um, L = 0.5 um | 8 uA | DAC, one pair a unit |
@@ -24,10 +24,13 @@ The 8 uA DAC unit is two PMOS elements. With 4 uA elements the 20 uA vbp branch 
 | Subcircuit | Port | Function |
 | --- | --- | --- |
 | scoria_bias | iref | 10 uA reference in, also the diode's gate |
+| | vbp_diode | drain of the vbp branch, to the gate and drain of scoria_vbp_diode, and the unfiltered end of the vbp filter |
 | | vbp | filtered PMOS gate line, 4 uA an element |
 | | vbn | filtered NMOS gate line, 10 uA an NMOS unit |
 | | vcas | gate level of the DAC's conducting switches |
 | | vdd, vss | supplies |
+| scoria_vbp_diode | vbp_diode | gate and drain of the five PMOS elements, 20 uA in all |
+| | vdd | source and n-well |
 | scoria_trim_dac | p | output of the steered groups (the PMOS follower's output) |
 | | vbp | gate line from scoria_bias |
 | | vcas | switch gate level from scoria_bias |
@@ -36,7 +39,7 @@ The 8 uA DAC unit is two PMOS elements. With 4 uA elements the 20 uA vbp branch 
 
 ## Bias filters
 
-Each line has its own filter. The resistor is 20 strips of sky130_fd_pr__res_high_po_0p35 at L = 100 um in series, 2.01 MOhm at tt. The capacitor is 22 sky130_fd_pr__cap_mim_m3_1 squares of 30 um (40.0 pF at tt). The vbn capacitor has its bottom plate on vss and the vbp capacitor has its bottom plate on vdd, so each holds the gate-source voltage of its own mirror. The time constant is about 80 us, and you must allow 0.8 ms after power-up before you rank trim codes: in power-up transients of the extracted core (design review, F2) p came within 1 mV of its final level after 0.48 ms at ff_hot and 0.75 ms at ss_hot. The vcas line has two MIM squares of 30 um to vdd for the gate charge that moves at a code change. In the same review's scratch transients, a code change stepped vcas up by 50 to 68 mV, and it was back within 1 mV in about 1 us.
+Each line has its own filter. The resistor is 20 strips of sky130_fd_pr__res_high_po_0p35 at L = 100 um in series, 2.01 MOhm at tt. The capacitor is 9 sky130_fd_pr__cap_mim_m3_1 squares of 30 um (16.4 pF at tt), the count that lets the macro fit within 30,000 um2 (see the datasheet's Bias filters section). The vbn capacitor has its bottom plate on vss and the vbp capacitor has its bottom plate on vdd, so each holds the gate-source voltage of its own mirror. The time constant is about 33 us. In the settle bench of the sign-off run, on the extracted macro, the slowest bias line came within 1 mV of its final level 0.22 ms (ff_hot) to 0.34 ms (ss_hot) after the supply rose, so you must allow 0.4 ms after power-up before you rank trim codes. The vcas line has two MIM squares of 30 um to vdd for the gate charge that moves at a code change. In scratch transients of the extracted core (design review, F2), a code change stepped vcas up by 50 to 68 mV, and it was back within 1 mV in about 1 us.
 
 res_xhigh_po is not used, because ngspice loses its temperature coefficient. The res_high_po strips do make thermal noise in ngspice, and two rows of the configuration hold that.
 
@@ -70,7 +73,7 @@ The LSB is the step from code 0 to code 15 divided by 15, so its error equals th
 
 ## Trim DAC results
 
-All figures in this section come from dac_check in the whole run `signoff run signoff/scoria_blocks.toml`, on the schematic.
+All figures in this section come from dac_check in the sign-off run of revision 7c83252 (`signoff run signoff/scoria_blocks.toml`), on the schematic.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |
@@ -91,7 +94,7 @@ All figures in this section come from dac_check in the whole run `signoff run si
 | Supply spread over codes, worst level (LSB) | 0.019 | 0.102 | 0.064 | 0.034 |
 | Least unit source margin (V) | 0.160 | 0.104 | 0.152 | 0.172 |
 
-Every row of the DAC is met at every corner. The unit source margin at ss_cold is met by only 4 mV, at the crest. The LSB sits 1 to 7 % below 8 uA because the sources see less V_SD than the bias PMOS diode does, and M_P2 shares that error. The DNL is that of identical devices, because these runs have no mismatch.
+Every row of the DAC is met at every corner. The unit source margin at ss_cold is met by only 4 mV, at the crest. The LSB sits 1 to 7 % below 8 uA because the sources see less V_SD than the vbp diode does, and M_P2 shares that error. The DNL is that of identical devices, because these runs have no mismatch.
 
 The margin of the conducting switches (V_SD - V_Dsat, worst code and bit) and of the unit sources at each level are below. Level 1 is the trough and level 5 the crest.
 
@@ -115,7 +118,7 @@ The conducting switches leave saturation at the slow corners near the crest. At 
 
 ## Bias results
 
-All figures in this section come from bias_check in the whole run `signoff run signoff/scoria_blocks.toml`, on the schematic.
+All figures in this section come from bias_check in the sign-off run of revision 7c83252 (`signoff run signoff/scoria_blocks.toml`), on the schematic. The filter corners and the noise moved with the smaller filter capacitors, and the DC figures did not.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |
@@ -128,27 +131,27 @@ All figures in this section come from bias_check in the whole run `signoff run s
 | M_N2 worst error (%) | 4.59 | 3.88 | 3.70 | 5.64 |
 | M_P2 at the trough and the crest of p (uA) | 159.5, 157.2 | 153.9, 150.7 | 159.0, 156.3 | 164.5, 162.6 |
 | M_P2 worst error (%) | 1.76 | 5.80 | 2.31 | 2.79 |
-| vbn filter corner (Hz) | 1787 | 1490 | 1417 | 2193 |
-| vbp filter corner (Hz) | 1940 | 1606 | 1523 | 2401 |
+| vbn filter corner (Hz) | 3827 | 3224 | 3080 | 4641 |
+| vbp filter corner (Hz) | 4602 | 3818 | 3627 | 5684 |
 
 Every bias row is met at every corner. The bias supply current is largest at ff_hot (25.41 uA), where the two vbp branch units run 2.5 % above the reference because their drains sit at 0.84 V against the diode's 0.58 V. The largest current error is M_N2 at the ff_hot trough (5.6 % low at out = 0.209 V) and M_P2 at the ss_cold crest (5.8 % low at p = 1.357 V).
 
 At ff_hot vcas reads 18 mV higher in dac_check (0.446 V) than in bias_check (0.428 V). The switch drivers return to vcas, and each one that holds its switch on passes the off-state leakage of its PMOS into vcas, tens of nA there against the branch's 5 uA. dac_check has two DACs on the line, so the buffer with one DAC sees about half of that shift.
 
-The current noise of each source, integrated from 1 kHz to 20 MHz at the middle level, is below in nA rms. The source's own row is the follower's current source itself, and the rest is what the bias adds. The resistor rows are the thermal noise of the filter, which is set by kT/C on the 40 pF (about 10 uV rms on the line), not by the resistor's value. The remainder is under 0.1 nA at every corner, so the groups below hold all of the noise.
+The current noise of each source, integrated from 1 kHz to 20 MHz at the middle level, is below in nA rms. The source's own row is the follower's current source itself, and the rest is what the bias adds. The resistor rows are the thermal noise of the filter, which is set by kT/C on the 16.4 pF (about 16 uV rms on the line), not by the resistor's value. The remainder is 0.12 nA or less at every corner, so the groups below hold all of the noise.
 
 | Source | Contributor | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| M_N2 | total | 129.2 | 124.5 | 120.5 | 133.1 |
-| M_N2 | M_N2 itself | 88.7 | 87.2 | 90.3 | 89.6 |
-| M_N2 | vbn filter resistor (20 strips) | 73.7 | 68.5 | 64.6 | 78.1 |
-| M_N2 | bias NMOS diode | 58.2 | 56.6 | 47.0 | 59.9 |
-| M_P2 | total | 37.1 | 34.6 | 33.8 | 39.6 |
+| M_N2 | total | 170.6 | 166.4 | 158.1 | 173.3 |
+| M_N2 | vbn filter resistor (20 strips) | 120.1 | 114.7 | 109.3 | 123.8 |
+| M_N2 | M_N2 itself | 88.7 | 87.3 | 90.3 | 89.7 |
+| M_N2 | bias NMOS diode | 82.4 | 83.3 | 70.0 | 81.6 |
+| M_P2 | total | 48.9 | 46.5 | 44.2 | 51.3 |
+| M_P2 | bias NMOS diode | 28.0 | 27.2 | 23.5 | 28.7 |
 | M_P2 | M_P2 itself (40 elements) | 24.3 | 23.0 | 24.9 | 25.6 |
-| M_P2 | bias NMOS diode | 19.4 | 18.1 | 15.4 | 20.6 |
-| M_P2 | vbp filter resistor (20 strips) | 14.0 | 12.6 | 12.2 | 15.6 |
-| M_P2 | vbp branch (2 units) | 13.8 | 12.8 | 11.0 | 14.8 |
-| M_P2 | bias PMOS diode (5 elements) | 4.5 | 4.1 | 3.7 | 4.8 |
+| M_P2 | vbp filter resistor (20 strips) | 24.1 | 22.1 | 21.6 | 26.2 |
+| M_P2 | vbp branch (2 units) | 20.0 | 19.3 | 16.8 | 20.6 |
+| M_P2 | vbp diode (5 elements) | 6.3 | 6.0 | 5.5 | 6.6 |
 
 ## Not covered
 

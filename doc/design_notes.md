@@ -125,8 +125,12 @@ Once the vbp diode was drawn inside the PMOS array, the noise bench at tt on the
 
 ## Filter resistors could not go under the MIM
 
-The macro was planned with the two filter resistors under the MIM squares. The foundry's periphery rule capm.10 says that a MIM capacitor must not straddle poly, li1 or met1, and a 100 um strip cannot lie inside a 30 um square, so every strip would straddle a capacitor edge. The kit's newer KLayout deck and Magic's rules do not check capm.10, so a layout with the strips under the squares would have passed DRC here while breaking the foundry's rule. The 40 strips (two blocks of 16.1 by 104.2 um) now stand in a column right of the squares, with one vbn square over them, and the macro measures 29,795 um2 where the plan aimed at 28,500 um2 (`signoff run signoff/scoria_macro.toml`, layout).
+The macro was planned with the two filter resistors under the MIM squares. The foundry's periphery rule capm.10 says that a MIM capacitor must not straddle poly, li1 or met1, and a 100 um strip cannot lie inside a 30 um square, so every strip would straddle a capacitor edge. The kit's newer KLayout deck and Magic's rules do not check capm.10, so a layout with the strips under the squares would have passed DRC here while breaking the foundry's rule. The 40 strips (two blocks of 16.1 by 104.2 um) now stand in a column right of the squares, with one vbn square above them, and the macro measures 29,795 um2 where the plan aimed at 28,500 um2 (`signoff run signoff/scoria_macro.toml`, layout).
 
 ## Merged guard rings across generator cells
 
 The mirror inputs are single-finger islands one ring pitch apart, so that neighbouring guard rings share a tap. Placed as generator cells, the shared taps overlapped between cells, and Magic's full DRC of the macro reported 416 shapes that "can't abut or partially overlap between subcells". The bias script now places every device in a scratch cell and flattens it into the bias cell before it draws any wiring, as the array script does, and Magic's full DRC of the macro finds no error (same run).
+
+## Start-up bench on the macro
+
+The first clean-clone CI run on the whole extracted macro (revision fbbb29b) took 238 minutes of processor time, against the 120 that CI allows, and about 147 of them were the four start-up runs at about 36 minutes each. A scratch run of the first 3 us of the start-up deck at tt took the same 6,784 time points on the extracted macro as on the schematic, but 2.5 times the device load time. The macro extracts M_N2, M_N1 and M_P1 as 99 single-finger devices where the schematic has three, and its array and mirror hold about 70 dummies. Two changes cut the run. The bench's tone is now 33/256 of the clock, so that a dwell of 256 samples still holds every phase, and the run is 79 us long in place of 130 us. The deck also lets ngspice bypass a device whose terminal voltages moved less than the tolerances, as the dummies and the bias devices do. Over one dwell at tt, bypass moved HD2 on samp by 0.03 dB and HD3 by 0.04 dB, and the search's result and its own best dwell come from the same waveform. At tt the run then took 564 s of processor time against 1,696 s before (start-up bench at tt on the extracted macro, outside CI, with other runs beside it). The planted inverted-tie fault had rerun the whole logic bench, about 15 minutes of processor time, and the Icarus testbench's flat and tie cases now catch it in seconds. A clock with smooth tanh edges, which has no breakpoints, cut the time points threefold, but the holds then sampled at whichever time point fell near an edge, and the cosimulation test of the sampling instant failed, so the clock keeps its pulse source. Bypass in the trim bench moved THD at tt by up to 0.1 dB, so the benches that print the specification's THD rows run without it. @CI_NOTE@
