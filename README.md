@@ -21,7 +21,7 @@ The buffer is a cascade-complementary source follower (CCSF). A PMOS follower wh
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (which builds everything and runs `signoff run` on every configuration in signoff/) on revision @REV@ of 2026-12-25, the same run as the datasheet's. The whole macro, the core and the bias, is the extracted layout with wiring capacitance, and only the reference follower of the comparison row is a schematic. In that run signoff/scoria_buffer.toml, signoff/scoria_macro.toml and signoff/scoria_blocks.toml end in SIGNOFF PASS, and signoff/scoria_crossing.toml ends in SIGNOFF OPEN, because its headroom row stands unmet in [signoff/pending](signoff/pending) after three recorded attempts.
+Every figure below comes from one clean-clone run of `.ci/run` (which builds everything and runs `signoff run` on every configuration in signoff/) on revision 5788355 of 2026-12-25, the same run as the datasheet's. The whole macro, the core and the bias, is the extracted layout with wiring capacitance, and only the reference follower of the comparison row is a schematic. In that run signoff/scoria_buffer.toml, signoff/scoria_macro.toml and signoff/scoria_blocks.toml end in SIGNOFF PASS, and signoff/scoria_crossing.toml ends in SIGNOFF OPEN, because its headroom row stands unmet in [signoff/pending](signoff/pending) after three recorded attempts.
 
 | Row | Limit | Worst figure | Where | Source |
 | --- | --- | --- | --- | --- |
@@ -40,7 +40,7 @@ Every figure below comes from one clean-clone run of `.ci/run` (which builds eve
 | Outputs unknown after reset | none | 0 | | search logic in Icarus |
 | Setup and hold slack at 80 MHz, 5% derate | at least 0 ns | +2.33 ns and +0.08 ns | slow and fast corners | routed search logic, OpenROAD flow |
 | Routing violations | none | 0 | | routed search logic |
-| Start-up search against its own best dwell (project row) | within 1 code | @STARTUP@ | @STARTUP_WHERE@ | extracted macro with the search logic |
+| Start-up search against its own best dwell (project row) | within 1 code | 0 codes | every corner | extracted macro with the search logic |
 | Bias lines within 1 mV after power-up (project row) | at most 0.8 ms | 0.34 ms | ss_hot | extracted macro |
 | Headroom, least V_DS - V_Dsat (project row) | at least 0.1 V | 0.104 V | ss_cold, DAC unit at the crest | extracted macro |
 | Trim minimum inside the range (project row) | at least 2 codes from an end | 7 codes | tt | extracted macro |
@@ -48,9 +48,9 @@ Every figure below comes from one clean-clone run of `.ci/run` (which builds eve
 | THD at 50 MHz after trim (stretch) | at most -45 dB | -45.1 dB | ss_cold | extracted macro |
 | Macro area (project row) | at most 30,000 um2 | 29,795 um2 | | layout |
 
-The macro is clean in DRC (KLayout and Magic), matches circuits/scoria_buffer.spice in LVS, and its LEF abstract passes signoff's check. Noise stays under half its limit at every corner with the smaller filters (16.4 pF a line, chosen in the datasheet's filter study). At slow N with fast P, 85 C and 1.7 V, a crossing that signoff/scoria_crossing.toml holds in CI, THD after trim meets -48 dB (-49.7 dB) but M_N2 keeps only 6.5 mV of headroom at the trough at code 0. That row and the DAC's steering switches, which leave saturation at the slow crest, are listed in signoff/pending. The typical THD-against-code curve is flat (1.0 dB over all codes), flatter than the start-up search can rank with a 10-bit converter, so at tt the search returns one of several codes within a fraction of a dB of the best; the datasheet gives the search's resolution, and signoff/pending says how the logic bench judges it.
+The macro is clean in DRC (KLayout and Magic), matches circuits/scoria_buffer.spice in LVS, and its LEF abstract passes signoff's check. Noise stays under half its limit at every corner with the smaller filters (16.4 pF a line, chosen in the datasheet's filter study). At slow N with fast P, 85 C and 1.7 V, a crossing that signoff/scoria_crossing.toml holds in CI, THD after trim meets -48 dB by only 0.09 dB (-48.09 dB, against -49.7 dB with the 40 pF filters before the macro) and M_N2 keeps only 6.5 mV of headroom at the trough at code 0. That row and the DAC's steering switches, which leave saturation at the slow crest, are listed in signoff/pending. The typical THD-against-code curve is flat (1.0 dB over all codes), flatter than the start-up search can rank with a 10-bit converter, so at tt the search returns one of several codes within a fraction of a dB of the best; the datasheet gives the search's resolution, and signoff/pending says how the logic bench judges it.
 
-CI runs on a machine with 8 cores here, and a later machine may have only 2. The clean-clone run above took @WALL@ minutes of wall time and @CPU@ minutes of processor time (`/usr/bin/time` on `.ci/run`, user plus system), within the 120 minutes of processor time that CI allows. Most of it is the four whole-circuit start-up runs, the logic bench around the model, the trim sweeps at four corners and the OpenROAD flow.
+CI runs on a machine with 8 cores here, and a later machine may have only 2. The clean-clone run above took 20 minutes of wall time and 117.5 minutes of processor time (`/usr/bin/time` on `.ci/run`, 113.4 minutes of user and 4.1 of system time), within the 120 minutes of processor time that CI allows but with little to spare. Most of it is the four whole-circuit start-up runs (about 13 minutes each), the trim sweeps at four corners, the logic bench around the model and the OpenROAD flow. The first run on the macro took 238 minutes of processor time before the start-up bench was cut (design notes, "Start-up bench on the macro").
 
 ## Using it
 

@@ -73,7 +73,7 @@ The LSB is the step from code 0 to code 15 divided by 15, so its error equals th
 
 ## Trim DAC results
 
-All figures in this section come from dac_check in the sign-off run of revision 7c83252 (`signoff run signoff/scoria_blocks.toml`), on the schematic.
+All figures in this section come from dac_check in the sign-off run of revision 5788355 (`signoff run signoff/scoria_blocks.toml`), on the schematic.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |
@@ -118,7 +118,7 @@ The conducting switches leave saturation at the slow corners near the crest. At 
 
 ## Bias results
 
-All figures in this section come from bias_check in the sign-off run of revision 7c83252 (`signoff run signoff/scoria_blocks.toml`), on the schematic. The filter corners and the noise moved with the smaller filter capacitors, and the DC figures did not.
+All figures in this section come from bias_check in the sign-off run of revision 5788355 (`signoff run signoff/scoria_blocks.toml`), on the schematic. The filter corners and the noise moved with the smaller filter capacitors, and the DC figures did not.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |

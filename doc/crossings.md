@@ -14,20 +14,20 @@ Note that the kit's combined library names its skewed sections the other way rou
 
 ## Results
 
-All figures below come from `make crossings` on the schematic, at nominal code 8 for tran, at the best code of the sweep for trim, and at codes 0, 8 and 15 for op. The least margin is the smallest V_DS - V_Dsat of M_P1, M_P2, M_N1, M_N2 and the DAC's unit sources, and the switch margin that of the DAC's conducting cascode switches.
+All figures below come from `make crossings` on the extracted macro at revision 5788355, at nominal code 8 for tran, at the best code of the sweep for trim, and at codes 0, 8 and 15 for op. The least margin is the smallest V_DS - V_Dsat of M_P1, M_P2, M_N1, M_N2 and the DAC's unit sources, and the switch margin that of the DAC's conducting cascode switches.
 
 | Crossing | THD, code 8 | THD, best code | Best code | THD on out, best code | Reach of out | 2 MHz / 20 MHz against 10 MHz | THD at 50 MHz | Least margin | Switch margin | Bandwidth |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold_rc_low | -54.6 dB | -58.9 dB | 0 | -63.8 dB | 40 mV | 4.9 / 4.9 dB | -46.4 dB | 0.104 V (DAC unit, crest, code 15) | -0.104 V | 386 MHz |
-| ff_hot_low_supply | -57.8 dB | -59.6 dB | 15 | -59.8 dB | 53 mV | 0.0 / 0.1 dB | -56.4 dB | 0.092 V (M_N2, trough, code 0) | 0.050 V | 355 MHz |
-| ff_hot_rc_high | -58.5 dB | -59.8 dB | 15 | -59.8 dB | 52 mV | 0.4 / 1.3 dB | -62.0 dB | 0.116 V (M_N2, trough, code 0) | 0.213 V | 356 MHz |
-| slow_n_fast_p | -46.3 dB | -49.7 dB | 15 | -49.6 dB | 54 mV | 0.1 / 0.1 dB | -48.3 dB | 0.008 V (M_N2, trough, code 0) | 0.082 V | 333 MHz |
-| fast_n_slow_p | -51.9 dB | -56.1 dB | 0 | -59.1 dB | 39 mV | 3.0 / 4.1 dB | -44.9 dB | 0.080 V (DAC unit, crest, code 15) | -0.137 V | 386 MHz |
+| ss_cold_rc_low | -54.6 dB | -59.3 dB | 0 | -64.2 dB | 40 mV | 4.6 / 4.8 dB | -47.0 dB | 0.104 V (DAC unit, crest, code 15) | -0.105 V | 344 MHz |
+| ff_hot_low_supply | -56.3 dB | -58.4 dB | 15 | -58.4 dB | 53 mV | 0.1 / 0.2 dB | -57.5 dB | 0.092 V (M_N2, trough, code 0) | 0.051 V | 316 MHz |
+| ff_hot_rc_high | -57.5 dB | -59.0 dB | 15 | -58.8 dB | 52 mV | 0.4 / 1.3 dB | -63.7 dB | 0.116 V (M_N2, trough, code 0) | 0.214 V | 317 MHz |
+| slow_n_fast_p | -44.7 dB | -48.1 dB | 15 | -48.0 dB | 54 mV | 0.1 / 0.1 dB | -47.4 dB | 0.007 V (M_N2, trough, code 0) | 0.083 V | 298 MHz |
+| fast_n_slow_p | -51.6 dB | -56.3 dB | 0 | -59.2 dB | 39 mV | 2.7 / 3.9 dB | -45.3 dB | 0.080 V (DAC unit, crest, code 15) | -0.138 V | 344 MHz |
 
 ## Misses
 
-Slow N with fast P, hot and at 1.7 V, is the crossing where a block stops working as intended. Both level shifts pull out down there, so out reaches 0.10 V at the trough at code 0 and M_N2 keeps only 8 mV of V_DS above V_Dsat (35 mV at code 8). THD at the nominal code is -46.3 dB, above the specification's -48 dB, and the trim recovers it: code 15 raises out by 54 mV and gives -49.7 dB, which meets the limit after trim. Three attempts to raise the trough are recorded in the design notes. Each one takes the room from the crest at ss_cold and at fast N with slow P, because the PMOS level shift's spread over the corners, the swing and the two current sources fill the 1.7 V supply. This crossing is held in CI by signoff/scoria_crossing.toml on the extracted core (6.5 mV at the trough at code 0, -49.7 dB after trim), whose headroom row is listed in signoff/pending.
+Slow N with fast P, hot and at 1.7 V, is the crossing where a block stops working as intended. Both level shifts pull out down there, so out reaches 0.10 V at the trough at code 0 and M_N2 keeps only 7 mV of V_DS above V_Dsat (35 mV at code 8). THD at the nominal code is -44.7 dB, above the specification's -48 dB, and the trim recovers it: code 15 raises out by 54 mV and gives -48.1 dB, which meets the limit after trim by 0.1 dB. With the 40 pF filters of the bias before the macro the same code gave -49.7 dB. The smaller vbn filter lets more of out reach M_N2's gate, and the in-phase HD2 grew with it, as the datasheet's filter study shows at ff_hot. Three attempts to raise the trough are recorded in the design notes. Each one takes the room from the crest at ss_cold and at fast N with slow P, because the PMOS level shift's spread over the corners, the swing and the two current sources fill the 1.7 V supply. This crossing is held in CI by signoff/scoria_crossing.toml on the extracted macro (6.5 mV at the trough at code 0, -48.09 dB after trim), whose headroom row is listed in signoff/pending.
 
-Two more crossings miss the 0.1 V rule at one end of the code range, though THD after trim meets the specification at both. Fast and hot at 1.7 V leaves M_N2 0.092 V at the trough at code 0, the code that is furthest from its best code (15). Fast N with slow P, cold, leaves the DAC's unit sources 0.080 V at the crest at code 15, the code furthest from its best code (0), and there the conducting cascode switches are 0.137 V into triode. Both are listed in signoff/pending.
+Two more crossings miss the 0.1 V rule at one end of the code range, though THD after trim meets the specification at both. Fast and hot at 1.7 V leaves M_N2 0.092 V at the trough at code 0, the code that is furthest from its best code (15). Fast N with slow P, cold, leaves the DAC's unit sources 0.080 V at the crest at code 15, the code furthest from its best code (0), and there the conducting cascode switches are 0.138 V into triode. Both are listed in signoff/pending.
 
-The 50 MHz stretch row (-45 dB) is missed at fast_n_slow_p (-44.9 dB), as it is at ss_cold. It gates nothing.
+The 50 MHz stretch row (-45 dB) is met at every crossing, by 0.3 dB at fast_n_slow_p (-45.3 dB). It gates nothing.

@@ -2,7 +2,7 @@
 
 scoria-buffer is a unity-gain buffer for SKY130 at 1.8 V that drives the 1 pF sampling capacitor of a SAR ADC. It is a cascade-complementary source follower: a PMOS follower with its n-well on vdd is followed by an NMOS follower on the p-substrate, and the second harmonics that the body effect gives the two stages cancel. A 4-bit current DAC trims the PMOS stage's bias. The buffer is delivered as one drawn macro, scoria_buffer, which holds the core, the bias block with its filters, and the pins.
 
-Unless a line says otherwise, every figure here comes from the sign-off run of revision 7c83252, a clean-clone run of `make test` that runs `signoff run` on every configuration in signoff/. In that run the whole macro, core and bias alike, is the extracted layout with wiring capacitance and no wire resistance. The NMOS follower that the comparison row measures against is a schematic. Figures from the Verilog-A model say so, and they come from the model and logic benches.
+Unless a line says otherwise, every figure here comes from the sign-off run of revision 5788355, a clean-clone run of `make test` that runs `signoff run` on every configuration in signoff/. In that run the whole macro, core and bias alike, is the extracted layout with wiring capacitance and no wire resistance. The NMOS follower that the comparison row measures against is a schematic. Figures from the Verilog-A model say so, and they come from the model and logic benches.
 
 ## Quick start
 
@@ -45,7 +45,7 @@ The bias's mirror inputs stand right of the core, level with M_N2's two unit row
 - the nine vbp squares: the whole top band (five squares), the three squares below it on the left, and the left square of the row directly above the core;
 - the two vcas squares: the other two squares of the row directly above the core.
 
-The 40 resistor strips (two blocks of 20, vbp's on the left and vbn's on the right, each 16.1 by 104.2 um) stand in a column at the right edge. They stand beside the MIM squares and not under them, because the foundry rule capm.10 forbids poly, li1 or met1 straddling a MIM capacitor and a 100 um strip cannot lie inside a 30 um square (doc/design_notes.md). The kit's KLayout deck and Magic do not check capm.10, so DRC alone would not have caught it.
+The 40 resistor strips (two blocks of 20, vbp's on the left and vbn's on the right, each 16.1 by 104.2 um) stand in a column at the right edge. They stand beside the MIM squares and not under them, because the foundry rule capm.10 forbids poly, li1 or met1 straddling a MIM capacitor and a 100 um strip cannot lie inside a 30 um square (doc/design_notes.md). Neither the KLayout deck that signoff runs nor Magic's rules check capm.10, so DRC alone would not have caught it.
 
 ![Macro layout](layout.png)
 
@@ -82,7 +82,7 @@ in and out run in from the left edge across the array on metal4. iref is a metal
 
 ## Every row at every corner
 
-Each figure of the sign-off run, worst over its runs at that corner (the mismatch row over its 30 seeds). E marks the extracted macro, core and bias together. S marks a schematic (the NMOS follower that the improvement row compares with). M is the Verilog-A model, with the search logic around it in the logic bench, RTL the search logic in Icarus, and L the routed search logic from the OpenROAD flow, which times its own slow and fast corners. The model row compares the model with the extracted macro. Rows at tt alone are set there by the specification or run no transistor corner. The last four rows are the project's own, and the two stretch rows gate nothing. The table is the output of doc/rows_table.py (`make rows`) for the sign-off run. The startup_code row comes from the start-up bench (to be replaced by the final run).
+Each figure of the sign-off run, worst over its runs at that corner (the mismatch row over its 30 seeds). E marks the extracted macro, core and bias together. S marks a schematic (the NMOS follower that the improvement row compares with). M is the Verilog-A model, with the search logic around it in the logic bench, RTL the search logic in Icarus, and L the routed search logic from the OpenROAD flow, which times its own slow and fast corners. The model row compares the model with the extracted macro. Rows at tt alone are set there by the specification or run no transistor corner. The last four rows are the project's own, and the two stretch rows gate nothing. The table is the output of doc/rows_table.py (`make rows`) for the sign-off run. The startup_code row comes from the start-up bench.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Each figure of the sign-off run, worst over its runs at that corner (the mismatc
 | flow_routing | at most 0 count | L | 0 |  |  |  |
 | thd_typical_stretch | at most -55 dB (stretch) | E | -66.31 |  |  |  |
 | thd_50mhz_stretch | at most -45 dB (stretch) | E | -54.95 | -45.14 | -50.56 | -64.23 |
-| startup_code | at most 1 codes | E | 1 | 0 | 0 | 0 |
+| startup_code | at most 1 codes | E | 0 | 0 | 0 | 0 |
 | bias_ready | at most 0.8 ms | E | 0.2731 | 0.3259 | 0.3385 | 0.2238 |
 | headroom | at least 0.1 V | E | 0.1603 | 0.104 | 0.1521 | 0.1156 |
 | trim_centred | at least 2 codes | E | 7 |  |  |  |
@@ -319,20 +319,20 @@ With search high, the logic waits POWER_UP_WAIT clocks after reset (once), then 
 
 **Logic bench** (around the model at tt, 10-bit quantizer with seeded dither, through d_cosim and Icarus): six checks, none failed (logic_bench). The search at the product's 16384 samples a code, run on the model, returned code 14, whose HD2 lies 0.46 dB above that of the curve's best code 7, inside the 2.6 dB resolution above. The check accepts any code inside that resolution rather than the best code alone, and signoff/pending says so. A planted curve of -58 dB at code 11 rising 1 dB a code, at random phases and with dither, returned code 11 (94% of 200 other seeds would). A flat curve without dither returned code 8. Pins then search, a mode change in mid-search and a reset in mid-search each ended with a new search from code 0 that returned the new curve's best code, not the stale one planted before the break, with trim on the pins (or code 8 through reset and the power-up wait) and done low in between. The Icarus reset test counts no output still unknown after reset, through a whole search (logic_reset). The planted fault tests/faults/search_tie_inverted.patch inverts the tie rule, which sends a flat curve to code 0. It is caught by the flat and tie cases of the Icarus functional testbench (tests/test_logic_sim.py), not by a rerun of the logic bench.
 
-**Whole circuit.** The start-up bench runs the extracted core and the bias with the search logic at every corner, with 512 samples a code and a code wait of 128 clocks, from an operating point with the logic in reset. So that a dwell 32 times shorter than the product's can rank the codes, its converter quantizes at 16 bits with the logic built for 16-bit samples (Design notes, "The search cannot rank the typical curve"). (to be replaced by the final run)
+**Whole circuit.** The start-up bench runs the whole extracted macro with the search logic at every corner, from an operating point with the logic in reset. Its dwell is 256 samples a code with a code wait of 128 clocks, and its calibration tone is 33/256 of the clock (10.3125 MHz), so that a dwell that short still holds every phase of the tone. So that a dwell 64 times shorter than the product's can rank the codes, its converter quantizes at 16 bits with the logic built for 16-bit samples (Design notes, "The search cannot rank the typical curve"). The run lets ngspice bypass devices whose voltages have not moved, which saved about a quarter of its time at tt and moved HD2 by 0.03 dB in a scratch comparison (Design notes, "Start-up bench on the macro").
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |
-| Code the search ends on | 5 | 0 | 0 | 15 |
-| Code whose dwell shows the least HD2 | 4 | 0 | 0 | 15 |
-| Codes between them (row startup_code, at most 1) | 1 | 0 | 0 | 0 |
-| HD2 of the best dwell on samp | -67.01 dB | -57.76 dB | -63.49 dB | -59.42 dB |
-| HD2 lost against the best dwell | 0.02 dB | 0 dB | 0 dB | 0 dB |
-| Other dither seeds ending within one code, this bench | 66% | 100% | 100% | 100% |
-| the same with a 10-bit converter at 512 samples | 21% | 57% | 48% | 30% |
-| the same with a 10-bit converter at 16384 samples | 31% | 99% | 98% | 74% |
+| Code the search ends on | 8 | 0 | 0 | 15 |
+| Code whose dwell shows the least HD2 | 8 | 0 | 0 | 15 |
+| Codes between them (row startup_code, at most 1) | 0 | 0 | 0 | 0 |
+| HD2 of the best dwell on samp | -67.02 dB | -58.10 dB | -63.79 dB | -57.96 dB |
+| HD2 lost against the best dwell | 0 dB | 0 dB | 0 dB | 0 dB |
+| Other dither seeds ending within one code, this bench | 52% | 100% | 100% | 100% |
+| the same with a 10-bit converter at 256 samples | 19.5% | 49.5% | 30.5% | 25% |
+| the same with a 10-bit converter at 16384 samples | 22.5% | 98.5% | 97.5% | 78.5% |
 
-At tt the dwells' HD2 moves by only 0.08 dB over codes 2 to 7, so the row is met by this run's seed, and 66% of 200 other dither seeds would meet it. The last two lines put the same dwells, rebuilt from their coherent FFTs, through the search's arithmetic at the product's converter resolution; they are the shares behind the resolution paragraph above.
+At tt the dwells' HD2 moves by only 0.07 dB over codes 5 to 10, so the row is met by this run's seed, and 52% of 200 other dither seeds would meet it. The last two lines put the same dwells, rebuilt from their coherent FFTs, through the search's arithmetic at the product's converter resolution; they are the shares behind the resolution paragraph above. Each corner's run simulates 79 us in about 13 minutes of processor time.
 
 **Implementation.** Through the kit's stock OpenROAD flow on sky130hd (benches/flow.py, timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate): 1560 standard cells besides taps, 13,340 um2 of cells in a core of 28,780 um2 (40% utilisation to start), so the search logic takes about as much area as the whole buffer macro. At the 80 MHz clock the worst setup slack is +2.33 ns and the worst hold slack +0.08 ns over the slow and fast corners with a 5% derate (the flow's own estimate of the highest clock is 98 MHz), and the detailed router leaves no violation (rows flow_setup, flow_hold and flow_routing). Most of the area holds the two 24-bit sums and the bit-serial squaring and comparison of 46-bit metrics.
 
