@@ -1,33 +1,6 @@
 # scoria core layout
 
-# Work in the build folder, where the array cell is found
-set root [file normalize [file join [file dirname [info script]] ..]]
-set layout_dir [file join $root build layout]
-file mkdir $layout_dir
-cd $layout_dir
-addpath $layout_dir
-
-# Snap a length in um to the 5 nm grid
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um \
-        [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um \
-        [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
-    sky130::via2_draw
-}
+source [file join [file dirname [info script]] scoria_draw.tcl]
 
 proc pin {name layer x1 y1 x2 y2 {index 0}} {
     rect $layer $x1 $y1 $x2 $y2

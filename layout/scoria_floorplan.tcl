@@ -3,49 +3,10 @@
 # Both the bias and the buffer scripts source this file, so they agree on
 # every position. Coordinates are um in the core's own frame.
 
-# Work in the build folder, where the core and its cells are found
-set root [file normalize [file join [file dirname [info script]] ..]]
-set layout_dir [file join $root build layout]
-file mkdir $layout_dir
-cd $layout_dir
-addpath $layout_dir
+source [file join [file dirname [info script]] scoria_draw.tcl]
 
 # Filter capacitor squares on each bias line
 set filter_squares 9
-
-# Snap a length in um to the 5 nm grid
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values [grid [expr {$x - 0.13}]]um [grid [expr {$y - 0.13}]]um \
-        [grid [expr {$x + 0.13}]]um [grid [expr {$y + 0.13}]]um
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box values [grid [expr {$x - 0.14}]]um [grid [expr {$y - 0.14}]]um \
-        [grid [expr {$x + 0.14}]]um [grid [expr {$y + 0.14}]]um
-    sky130::via2_draw
-}
-
-proc via3 {x y} {
-    box values [grid [expr {$x - 0.16}]]um [grid [expr {$y - 0.16}]]um \
-        [grid [expr {$x + 0.16}]]um [grid [expr {$y + 0.16}]]um
-    sky130::via3_draw
-}
-
-proc via4 {x y} {
-    box values [grid [expr {$x - 0.59}]]um [grid [expr {$y - 0.59}]]um \
-        [grid [expr {$x + 0.59}]]um [grid [expr {$y + 0.59}]]um
-    sky130::via4_draw
-}
 
 # Via stack from metal level `from` up to level `to` (1 to 5)
 # Metal3 and metal4 landing pads are widened to their minimum area.
