@@ -52,22 +52,22 @@ The switches now run in saturation as cascodes, with their gates at vcas when on
 
 Every femtofarad of switch drain on p costs second harmonic, so the switch is the smallest that saturates: W = 4 um at L = 0.5 um. A first trial with an ideal vcas of 0.95 V left every switch off, because the cascode's gate must sit about |V_T| + V_Dsat below the unit drains, near 0.45 V at tt. Switching the unit sources at their own source (a switch between vdd and each unit, with a dumped twin for every unit) was also tried: the switch's drop degenerates the unit and moved its current by several percent, and the idle unit drains on p cost 0.8 dB at codes 0 and 8.
 
-`make clean_current` records the comparison on the schematic, as THD on samp at 10 MHz with the DAC against the same current from M_P2 alone.
+`make clean_current` records the comparison on the schematic, as THD on samp at 10 MHz with the DAC against the same current from M_P2 alone. The table below is its run on revision 5788355, with the bias filters at 16.4 pF.
 
 | Code | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |
-| 0 | -66.0 / -66.0 dB | -57.5 / -57.5 dB | -62.7 / -62.7 dB | -55.8 / -55.8 dB |
-| 1 | -66.1 / -66.2 dB | -57.0 / -57.3 dB | -62.1 / -62.5 dB | -56.2 / -56.2 dB |
-| 2 | -66.2 / -66.3 dB | -56.5 / -57.0 dB | -61.4 / -62.3 dB | -56.5 / -56.6 dB |
-| 4 | -66.2 / -66.5 dB | -55.5 / -56.6 dB | -60.0 / -61.8 dB | -57.1 / -57.3 dB |
-| 8 | -66.0 / -66.6 dB | -53.6 / -55.7 dB | -57.3 / -60.8 dB | -58.1 / -58.5 dB |
-| 15 | -65.1 / -66.0 dB | -50.7 / -54.3 dB | -53.3 / -59.1 dB | -59.5 / -60.1 dB |
+| 0 | -65.2 / -65.2 dB | -57.9 / -57.9 dB | -62.7 / -62.7 dB | -54.2 / -54.2 dB |
+| 1 | -65.5 / -65.6 dB | -57.3 / -57.6 dB | -62.2 / -62.7 dB | -54.6 / -54.7 dB |
+| 2 | -65.6 / -65.8 dB | -56.8 / -57.4 dB | -61.6 / -62.5 dB | -55.0 / -55.1 dB |
+| 4 | -65.9 / -66.3 dB | -55.8 / -56.9 dB | -60.3 / -62.2 dB | -55.7 / -55.8 dB |
+| 8 | -66.1 / -66.7 dB | -53.8 / -56.0 dB | -57.6 / -61.3 dB | -56.9 / -57.2 dB |
+| 15 | -65.5 / -66.6 dB | -50.8 / -54.5 dB | -53.5 / -59.6 dB | -58.4 / -59.1 dB |
 
-At tt the DAC lies 0.52 dB (code 8) and 0.85 dB (code 15) from clean current, and at ff_hot 0.68 dB at most. At code 15 at tt the difference is mostly in phase, because at the tt crest the conducting switches keep only 0.045 V above V_Dsat and their drains start to follow p. At ss_cold and ss_hot the difference grows from code 1 (next note).
+At tt the DAC lies 0.67 dB (code 8) and 1.06 dB (code 15) from clean current, and at ff_hot 0.66 dB at most. At code 15 at tt the difference is mostly in phase, because at the tt crest the conducting switches keep only 0.045 V above V_Dsat and their drains start to follow p. At ss_cold and ss_hot the difference grows from code 1 (next note).
 
 ## vcas, the unit sources and the slow crest
 
-A cascode stack needs V_Dsat of the unit plus V_Dsat of the switch, and both are near 0.15 V at -20 C. At the ss_cold crest at code 15 only 0.33 V is left under vdd, so the two devices cannot both keep 0.1 V. vcas comes from a pfet_01v8 diode whose current density sets how the headroom is shared. At W = 1 um, L = 1 um and 10 uA the unit sources kept 0.086 V at the ss_cold crest, under the headroom rule. At W = 0.85 um they keep 0.10 V at every corner and every code, and the conducting switches go into triode at the crest of ss_cold and ss_hot from code 1 (-0.06 V and -0.05 V) to code 15 (-0.105 V and -0.107 V). THD is then worse than the same current from M_P2 alone by 0.3 to 3.7 dB at ss_cold and 0.4 to 5.8 dB at ss_hot over codes 1 to 15 (`make clean_current`, table above). A switch saturates only while p stays below vcas + |V_T|, whatever its width, so widening it does not help (a review run with W = 16 um gave -48.6 dB at ss_hot code 8). The codes that steer a unit are never chosen at the slow corners, whose best code is 0, and every code still meets -48 dB. The switch margin is listed in signoff/pending. PMOS elements of W = 8 um (half the current density, so V_Dsat near 0.11 V) gave the units 0.127 V at ss_cold but doubled M_P2's drain on p and cost 1.1 dB at tt, so they were not used.
+A cascode stack needs V_Dsat of the unit plus V_Dsat of the switch, and both are near 0.15 V at -20 C. At the ss_cold crest at code 15 only 0.33 V is left under vdd, so the two devices cannot both keep 0.1 V. vcas comes from a pfet_01v8 diode whose current density sets how the headroom is shared. At W = 1 um, L = 1 um and 10 uA the unit sources kept 0.086 V at the ss_cold crest, under the headroom rule. At W = 0.85 um they keep 0.10 V at every corner and every code, and the conducting switches go into triode at the crest of ss_cold and ss_hot from code 1 (-0.06 V and -0.05 V) to code 15 (-0.105 V and -0.107 V). THD is then worse than the same current from M_P2 alone by 0.3 to 3.7 dB at ss_cold and 0.4 to 6.1 dB at ss_hot over codes 1 to 15 (`make clean_current`, table above). A switch saturates only while p stays below vcas + |V_T|, whatever its width, so widening it does not help (a review run with W = 16 um gave -48.6 dB at ss_hot code 8). The codes that steer a unit are never chosen at the slow corners, whose best code is 0, and every code still meets -48 dB. The switch margin is listed in signoff/pending. PMOS elements of W = 8 um (half the current density, so V_Dsat near 0.11 V) gave the units 0.127 V at ss_cold but doubled M_P2's drain on p and cost 1.1 dB at tt, so they were not used.
 
 ## DAC range on the typical minimum
 
