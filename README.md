@@ -68,10 +68,10 @@ You need the tools of this machine kind on PATH: ngspice 45, Magic, KLayout and 
 
 | Configuration | What it judges |
 | --- | --- |
-| signoff/scoria_buffer.toml | every row of the specification, with the locked limits, on the extracted core, the Verilog-A model and the search logic, and the project rows for headroom, the trim range, the start-up search and the power-up time |
+| signoff/scoria_buffer.toml | every row of the specification, with the locked limits, on the extracted macro, the Verilog-A model and the search logic, and the project rows for headroom, the trim range, the start-up search and the power-up time |
 | signoff/scoria_macro.toml | the drawn macro, scoria_buffer: DRC, LVS, LEF, its area and its THD, and the planted layout faults |
 | signoff/scoria_blocks.toml | the trim DAC and the bias block on their own benches |
-| signoff/scoria_crossing.toml | the buffer at slow N with fast P, 85 C and 1.7 V |
+| signoff/scoria_crossing.toml | the extracted macro at slow N with fast P, 85 C and 1.7 V |
 
 `make crossings` runs the shortest benches at five more crossings of the specification's ranges, outside CI (see [doc/crossings.md](doc/crossings.md)). `make clean_current` compares trim codes 0, 1, 2, 4, 8 and 15 with the same current from M_P2 alone, `make balance` places a balance capacitor on p, and `make filter_study` runs the noise, settle and trim benches with 22, 9 and 6 filter squares a line, all outside CI. `make plots` and `make layout_png` redraw the datasheet's pictures, and `make rows` prints its table of rows, from the last run. CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
