@@ -21,11 +21,14 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # whole sign-off run, every configuration in signoff/
+# Three jobs at a time, because eight runs side by side took about a third more
+# processor time each than the same runs with fewer beside them.
+SIGNOFF_JOBS ?= 3
 signoff: layout model
 	@set -e; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "== signoff run $$config"; \
-		signoff run $$config; \
+		signoff run -j $(SIGNOFF_JOBS) $$config; \
 	done
 
 # shortest benches at the crossings of the ranges on the extracted macro, outside CI
