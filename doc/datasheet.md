@@ -332,7 +332,7 @@ With search high, the logic waits POWER_UP_WAIT clocks after reset (once), then 
 | the same with a 10-bit converter at 256 samples | 19.5% | 49.5% | 30.5% | 25% |
 | the same with a 10-bit converter at 16384 samples | 22.5% | 98.5% | 97.5% | 78.5% |
 
-At tt the dwells' HD2 moves by only 0.07 dB over codes 5 to 10, so the row is met by this run's seed, and 52% of 200 other dither seeds would meet it. The last two lines put the same dwells, rebuilt from their coherent FFTs, through the search's arithmetic at the product's converter resolution; they are the shares behind the resolution paragraph above. Each corner's run simulates 79 us in about 13 minutes of processor time.
+At tt the dwells' HD2 moves by only 0.07 dB over codes 5 to 10, so the row is met by this run's seed, and 52% of 200 other dither seeds would meet it. The last two lines put the same dwells, rebuilt from their coherent FFTs, through the search's arithmetic at the product's converter resolution; they are the shares behind the resolution paragraph above. Each corner's run simulates 79 us in about 13 minutes of processor time in that run, and in 10 to 12 minutes in the later run of revision 8ef8460 with three sign-off jobs at a time.
 
 **Implementation.** Through the kit's stock OpenROAD flow on sky130hd (benches/flow.py, timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate): 1560 standard cells besides taps, 13,340 um2 of cells in a core of 28,780 um2 (40% utilisation to start), so the search logic takes about as much area as the whole buffer macro. At the 80 MHz clock the worst setup slack is +2.33 ns and the worst hold slack +0.08 ns over the slow and fast corners with a 5% derate (the flow's own estimate of the highest clock is 98 MHz), and the detailed router leaves no violation (rows flow_setup, flow_hold and flow_routing). Most of the area holds the two 24-bit sums and the bit-serial squaring and comparison of 46-bit metrics.
 
