@@ -104,7 +104,7 @@ layout:
 	done
 	@awk '/^  SIZE/ {print "scoria_buffer.lef: " $$0}' build/layout/scoria_buffer.lef
 
-# picture of the core layout for the documents
+# picture of the macro layout for the documents
 layout_png:
 	$${PYTHON_EXE:-python3} doc/layout_png.py
 

@@ -33,6 +33,7 @@ STEPS_PER_PERIOD = 64
 # The extracted macro's dummies and single-finger devices take 2.5 times the
 # schematic's load time a step, so the run lets ngspice bypass a device whose
 # voltages have not moved.
+BYPASS = True
 
 LEVELS = ["v(done_level)"] + [f"v(trim{bit}_level)" for bit in (3, 2, 1, 0)]
 
@@ -55,7 +56,7 @@ xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
 {cosim.search_lines(settings, "samp", cosim.dither_file_lines(settings, settings.stop, folder),
                     [(0.0, False), (settings.release, True)], [(0.0, True)],
                     [(0.0, cosim.NOMINAL_CODE)], vvp, folder)}
-{cosim.transient_control(["v(samp)"] + LEVELS, step, settings.stop, step, bypass=True)}
+{cosim.transient_control(["v(samp)"] + LEVELS, step, settings.stop, step, bypass=BYPASS)}
 .end
 """
 

@@ -17,16 +17,6 @@ foreach {cell instance} {scoria_core xcore scoria_bias xbias} {
     puts "scoria_buffer: placed $cell as $instance"
 }
 
-proc pin {name layer x1 y1 x2 y2 {index 0}} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    if {$index > 0} {
-        port make $index
-    }
-    puts [format "scoria_buffer: %-5s %-9s %-6s x %8.3f to %8.3f um, y %8.3f to %8.3f um" \
-        [expr {$index > 0 ? "pin" : "label"}] $name $layer $x1 $x2 $y1 $y2]
-}
-
 # vbn from the core's pin over the mirror to the line's first square
 lassign [pin_centre vbn] x y
 stack $x $y 1 4

@@ -2,14 +2,6 @@
 
 source [file join [file dirname [info script]] scoria_draw.tcl]
 
-proc pin {name layer x1 y1 x2 y2 {index 0}} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    if {$index > 0} {
-        port make $index
-    }
-}
-
 # Kit transistor with its guard ring, origin at (x, y)
 # The generator's fixed box runs through the ring's contact centres, and
 # gencell puts its lower left corner on the box, so the box is set from the
