@@ -50,7 +50,7 @@ Every figure below comes from one clean-clone run of `.ci/run` (which builds eve
 
 The macro is clean in DRC (KLayout and Magic), matches circuits/scoria_buffer.spice in LVS, and its LEF abstract passes signoff's check. Noise stays under half its limit at every corner with the smaller filters (16.4 pF a line, chosen in the datasheet's filter study). At slow N with fast P, 85 C and 1.7 V, a crossing that signoff/scoria_crossing.toml holds in CI, THD after trim meets -48 dB by only 0.09 dB (-48.09 dB, against -49.7 dB with the 40 pF filters before the macro) and M_N2 keeps only 6.5 mV of headroom at the trough at code 0. That row and the DAC's steering switches, which leave saturation at the slow crest, are listed in signoff/pending. The typical THD-against-code curve is flat (1.0 dB over all codes), flatter than the start-up search can rank with a 10-bit converter, so at tt the search returns one of several codes within a fraction of a dB of the best; the datasheet gives the search's resolution, and signoff/pending says how the logic bench judges it.
 
-CI runs on a machine with 8 cores here, and a later machine may have only 2. `make test` runs the sign-off configurations three jobs at a time. The clean-clone run of `.ci/run` on revision 8ef8460, whose table of rows equals the run above, took 31 minutes of wall time and 108.0 minutes of processor time (`/usr/bin/time`, 103.3 minutes of user and 4.7 of system time), within the 120 minutes that CI allows. With every job side by side on the 8 cores the same work took 117.5 minutes (revision 5788355) and 133.2 minutes (revision 41770ed, the same figures again), so the processor time of one run varies with the machine's load by 10% or more. Most of it is the four whole-circuit start-up runs (10 to 12 minutes each), the trim sweeps at four corners, the logic bench around the model and the OpenROAD flow. The first run on the macro took 238 minutes of processor time before the start-up bench was cut (design notes, "Start-up bench on the macro").
+CI runs on a machine with 8 cores here, and a later machine may have only 2. `make test` runs the sign-off configurations three jobs at a time. The clean-clone run of `.ci/run` on revision 8ef8460, whose table of rows equals the run above, took 31 minutes of wall time and 108.0 minutes of processor time (`/usr/bin/time`, 103.3 minutes of user and 4.7 of system time), within the 120 minutes that CI allows. With every job side by side on the 8 cores the same work took 117.5 minutes (revision 5788355) and 133.2 minutes (revision 41770ed, the same figures again), so the processor time of one run varies with the machine's load by 10% or more. The last clean-clone run, on revision 41d80bc with the same figures, took 36 minutes of wall time and 120.9 minutes of processor time (115.5 user and 5.3 system), 0.9 minutes over the 120 minutes that CI allows, so the run has no margin left for that spread. Most of it is the four whole-circuit start-up runs (10 to 12 minutes each), the trim sweeps at four corners, the logic bench around the model and the OpenROAD flow. The first run on the macro took 238 minutes of processor time before the start-up bench was cut (design notes, "Start-up bench on the macro").
 
 ## Using it
 

@@ -133,4 +133,4 @@ The mirror inputs are single-finger islands one ring pitch apart, so that neighb
 
 ## Start-up bench on the macro
 
-The first clean-clone CI run on the whole extracted macro (revision fbbb29b) took 238 minutes of processor time, against the 120 that CI allows, and about 147 of them were the four start-up runs at about 36 minutes each. A scratch run of the first 3 us of the start-up deck at tt took the same 6,784 time points on the extracted macro as on the schematic, but 2.5 times the device load time. The macro extracts M_N2, M_N1 and M_P1 as 99 single-finger devices where the schematic has three, and its array and mirror hold about 70 dummies. Two changes cut the run. The bench's tone is now 33/256 of the clock, so that a dwell of 256 samples still holds every phase, and the run is 79 us long in place of 130 us. The deck also lets ngspice bypass a device whose terminal voltages moved less than the tolerances, as the dummies and the bias devices do. Over one dwell at tt, bypass moved HD2 on samp by 0.03 dB and HD3 by 0.04 dB, and the search's result and its own best dwell come from the same waveform. At tt the run then took 564 s of processor time against 1,696 s before (start-up bench at tt on the extracted macro, outside CI, with other runs beside it). The planted inverted-tie fault had rerun the whole logic bench, about 15 minutes of processor time, and the Icarus testbench's flat and tie cases now catch it in seconds. A clock with smooth tanh edges, which has no breakpoints, cut the time points threefold, but the holds then sampled at whichever time point fell near an edge, and the cosimulation test of the sampling instant failed, so the clock keeps its pulse source. Bypass in the trim bench moved THD at tt by up to 0.1 dB, so the benches that print the specification's THD rows run without it. The clean-clone CI run of revision 5788355 then took 117.5 minutes of processor time and 20 minutes of wall time on 8 cores, with each start-up run at about 13 minutes, and a second run with the same figures took 133.2 minutes. Runs side by side on all eight cores cost each other time, so `make test` now runs three sign-off jobs at a time, and the run of revision 8ef8460 took 108.0 minutes of processor time in 31 minutes of wall time, with start-up runs of 10 to 12 minutes.
+The first clean-clone CI run on the whole extracted macro (revision fbbb29b) took 238 minutes of processor time, against the 120 that CI allows, and about 147 of them were the four start-up runs at about 36 minutes each. A scratch run of the first 3 us of the start-up deck at tt took the same 6,784 time points on the extracted macro as on the schematic, but 2.5 times the device load time. The macro extracts M_N2, M_N1 and M_P1 as 99 single-finger devices where the schematic has three, and its array and mirror hold about 70 dummies. Two changes cut the run. The bench's tone is now 33/256 of the clock, so that a dwell of 256 samples still holds every phase, and the run is 79 us long in place of 130 us. The deck also lets ngspice bypass a device whose terminal voltages moved less than the tolerances, as the dummies and the bias devices do. Over one dwell at tt, bypass moved HD2 on samp by 0.03 dB and HD3 by 0.04 dB, and the search's result and its own best dwell come from the same waveform. At tt the run then took 564 s of processor time against 1,696 s before (start-up bench at tt on the extracted macro, outside CI, with other runs beside it). The planted inverted-tie fault had rerun the whole logic bench, about 15 minutes of processor time, and the Icarus testbench's flat and tie cases now catch it in seconds. A clock with smooth tanh edges, which has no breakpoints, cut the time points threefold, but the holds then sampled at whichever time point fell near an edge, and the cosimulation test of the sampling instant failed, so the clock keeps its pulse source. Bypass in the trim bench moved THD at tt by up to 0.1 dB, so the benches that print the specification's THD rows run without it. The clean-clone CI run of revision 5788355 then took 117.5 minutes of processor time and 20 minutes of wall time on 8 cores, with each start-up run at about 13 minutes, and a second run with the same figures took 133.2 minutes. Runs side by side on all eight cores cost each other time, so `make test` now runs three sign-off jobs at a time, and the run of revision 8ef8460 took 108.0 minutes of processor time in 31 minutes of wall time, with start-up runs of 10 to 12 minutes. The same work on revision 41d80bc took 120.9 minutes in 36 minutes, so the processor time is still at the edge of CI's 120 minutes.
