@@ -5,11 +5,13 @@ module scoria_trim_search #(
     parameter int PHASE_BITS    = 9,      // tone denominator N = 2**PHASE_BITS
     parameter int TONE_STEP     = 65,     // tone numerator M, odd
     parameter int DWELL_LOG2    = 14,     // samples a code = 2**DWELL_LOG2
-    parameter int POWER_UP_WAIT = 65536,  // clocks from reset release before the first code
-    parameter int CODE_WAIT     = 256     // clocks after each code change before its dwell starts
+    parameter int POWER_UP_WAIT = 1024,   // clocks from reset release before the first code
+    parameter int CODE_WAIT     = 256,    // clocks after each code change before its dwell starts
+    parameter int WAKE_WAIT     = 1024    // clocks after en rises before a paused search dwells again
 ) (
     input  logic                   clk,
     input  logic                   rst_n,      // asynchronous assert, active low
+    input  logic                   en,         // 0 = buffer powered down, search paused
     input  logic                   search,     // 1 = code from the search, 0 = code from trim_pins
     input  logic [3:0]             trim_pins,
     input  logic [SAMPLE_BITS-1:0] sample,     // offset binary
@@ -30,7 +32,8 @@ module scoria_trim_search #(
     localparam int POSITION_BITS  = $clog2(PRODUCT_BITS);
     localparam int SQUARE_STEPS   = 2 * (MAGNITUDE_BITS + 1);
     localparam int DECIDE_STEP    = SQUARE_STEPS + PRODUCT_BITS;
-    localparam int COUNT_BITS     = larger(larger($clog2(POWER_UP_WAIT), $clog2(CODE_WAIT)), DWELL_LOG2);
+    localparam int COUNT_BITS     = larger(larger($clog2(POWER_UP_WAIT), $clog2(CODE_WAIT)),
+                                           larger($clog2(WAKE_WAIT), DWELL_LOG2));
     localparam logic [3:0] NOMINAL_CODE = 4'd8;
 
     // check the parameters
@@ -46,13 +49,19 @@ module scoria_trim_search #(
         $error("CODE_WAIT must be at least 4 * (SAMPLE_BITS + DWELL_LOG2) + 2");
     if (POWER_UP_WAIT < 1)
         $error("POWER_UP_WAIT must be at least 1");
+    // A resumed code dwells straight after the wake wait, which stands in for its code wait.
+    if (WAKE_WAIT < CODE_WAIT)
+        $error("WAKE_WAIT must be at least CODE_WAIT");
 
-    typedef enum logic [1:0] {IDLE, SETTLE, DWELL, HOLD} state_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, DWELL, HOLD, SLEEP, WAKE} state_t;
 
     logic [1:0]                 reset_pipe;
     logic                       reset_n;
     logic [1:0]                 mode_pipe;
     logic                       searching;
+    logic [1:0]                 enable_pipe;
+    logic                       awake;
+    logic                       wake_due;
     state_t                     state;
     logic                       powered;
     logic [COUNT_BITS-1:0]      count;
@@ -79,6 +88,14 @@ module scoria_trim_search #(
         else          mode_pipe <= {mode_pipe[0], search};
     assign searching = mode_pipe[1];
 
+    // Synchronise en. It reads as high through reset, so that the power-up wait
+    // keeps its length from reset release, and an en held low across the release
+    // restarts the wait two clocks later.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) enable_pipe <= '1;
+        else          enable_pipe <= {enable_pipe[0], en};
+    assign awake = enable_pipe[1];
+
     // synchronise the trim pins; trim takes them only once two samples agree, so
     // that bits which change on either side of an edge never reach the DAC apart
     logic [3:0] pins_meta, pins_sync, pins_last;
@@ -91,18 +108,23 @@ module scoria_trim_search #(
 
     // sequence
     logic [3:0] candidate;
-    logic       squaring, rotating, deciding, settled, dwelt, finished, restart;
+    logic       squaring, rotating, deciding, comparing, resting;
+    logic       waited, settled, dwelt, woken, finished, restart;
 
     // Code 16 only squares and compares code 15.
     assign candidate = 4'(code - 5'd1);
     assign squaring  = state == SETTLE && code != 0 && count < SQUARE_STEPS;
     assign rotating  = state == SETTLE && code != 0 && count >= SQUARE_STEPS && count < DECIDE_STEP;
     assign deciding  = state == SETTLE && code != 0 && count == DECIDE_STEP;
+    assign comparing = squaring || rotating || deciding;
+    assign resting   = !awake || wake_due;
+    assign waited    = !powered && awake && count == COUNT_BITS'(POWER_UP_WAIT - 1);
     assign finished  = state == SETTLE && code[4] && count == DECIDE_STEP + 1;
     assign settled   = state == SETTLE && !code[4] && count == COUNT_BITS'(CODE_WAIT - 1);
     assign dwelt     = state == DWELL && count == COUNT_BITS'(2 ** DWELL_LOG2 - 1);
-    assign restart   = powered ? state == IDLE || settled || dwelt
-                               : count == COUNT_BITS'(POWER_UP_WAIT - 1);
+    assign woken     = state == WAKE && awake && count == COUNT_BITS'(WAKE_WAIT - 1);
+    assign restart   = powered ? state == IDLE || state == SLEEP || settled || dwelt || woken
+                               : waited || !awake;
 
     // count the power-up wait in either mode, then the wait and dwell of each code
     always_ff @(posedge clk or negedge reset_n)
@@ -111,8 +133,15 @@ module scoria_trim_search #(
         else if (state != HOLD) count <= count + 1'b1;
 
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)     powered <= 1'b0;
-        else if (restart) powered <= 1'b1;
+        if (!reset_n)    powered <= 1'b0;
+        else if (waited) powered <= 1'b1;
+
+    // Note every en low after the power-up wait, in either mode, so that a search
+    // entered from the pins after a power-down also waits out the wake-up.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)                wake_due <= 1'b0;
+        else if (!awake && powered)  wake_due <= 1'b1;
+        else if (woken)              wake_due <= 1'b0;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -135,23 +164,40 @@ module scoria_trim_search #(
                     trim  <= '0;
                 end
                 SETTLE: begin
-                    if (settled)
-                        state <= DWELL;
                     if (finished) begin
                         state <= HOLD;
                         trim  <= best_code;
                         done  <= 1'b1;
+                    end else if (resting && !comparing) begin
+                        state <= SLEEP;
+                    end else if (settled) begin
+                        state <= DWELL;
                     end
                 end
                 DWELL: begin
-                    if (dwelt) begin
+                    if (resting) begin
+                        state <= SLEEP;
+                    end else if (dwelt) begin
                         state <= SETTLE;
                         code  <= code + 1'b1;
                         if (code[3:0] != 4'd15)
                             trim <= code[3:0] + 1'b1;
                     end
                 end
+                SLEEP: begin
+                    if (awake)
+                        state <= WAKE;
+                end
+                // The code in progress dwells again from the start, with no second
+                // comparison of the code before it.
+                WAKE: begin
+                    if (!awake)
+                        state <= SLEEP;
+                    else if (woken)
+                        state <= DWELL;
+                end
                 HOLD: ;
+                default: state <= IDLE;
             endcase
         end
     end
@@ -191,7 +237,7 @@ module scoria_trim_search #(
     assign correlation_sum = {accumulated, term_negative} + {deviation, term_negative};
 
     always_ff @(posedge clk) begin
-        if (settled) begin
+        if (settled || woken) begin
             half_sum        <= '0;
             half_difference <= '0;
         end else if (state == DWELL) begin

@@ -6,9 +6,11 @@ module scoria_trim_search_reset_tb;
 
     localparam int POWER_UP_WAIT = 40;
     localparam int CODE_WAIT     = 80;
+    localparam int WAKE_WAIT     = 100;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
+    logic       en = 1'b0;
     logic       search = 1'b0;
     logic [3:0] trim_pins = 4'd5;
     logic [9:0] sample = 10'd512;
@@ -20,7 +22,8 @@ module scoria_trim_search_reset_tb;
     scoria_trim_search #(
         .DWELL_LOG2   (9),
         .POWER_UP_WAIT(POWER_UP_WAIT),
-        .CODE_WAIT    (CODE_WAIT)
+        .CODE_WAIT    (CODE_WAIT),
+        .WAKE_WAIT    (WAKE_WAIT)
     ) dut (.*);
 
     always #6.25 clk = ~clk;
@@ -48,9 +51,11 @@ module scoria_trim_search_reset_tb;
     endtask
 
     initial begin
-        // hold reset with every input known
+        // hold reset with every input known, en low across the release
         repeat (5) @(posedge clk);
         #3 rst_n = 1'b1;
+        check(20);
+        en = 1'b1;
 
         // through the power-up wait on the pins
         check(POWER_UP_WAIT + 10);
@@ -63,9 +68,14 @@ module scoria_trim_search_reset_tb;
         trim_pins = 4'd10;
         check(10);
 
-        // a whole search to its held result, through every register of the ranking
+        // a whole search to its held result, through every register of the ranking,
+        // with a power-down in the dwell of code 3
         search = 1'b1;
-        check(16 * (CODE_WAIT + 2 ** 9) + 200);
+        check(3 * (CODE_WAIT + 2 ** 9) + CODE_WAIT + 100);
+        en = 1'b0;
+        check(50);
+        en = 1'b1;
+        check(16 * (CODE_WAIT + 2 ** 9) + WAKE_WAIT + 200);
         if (done !== 1'b1)
             $fatal(1, "the search did not finish");
 

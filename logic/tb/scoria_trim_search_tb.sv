@@ -18,6 +18,7 @@ module scoria_trim_search_tb;
 
     logic                   clk = 1'b0;
     logic                   rst_n = 1'b0;
+    logic                   en = 1'b1;
     logic                   search = 1'b0;
     logic [3:0]             trim_pins = 4'd5;
     logic [SAMPLE_BITS-1:0] sample = MID_SCALE;
