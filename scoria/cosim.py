@@ -39,6 +39,8 @@ class Settings:
     dwell_log2: int = 9
     code_wait: int = 96
     power_up_wait: int = 32
+    # clocks after en rises before a paused code dwells again, at least the code wait
+    wake_wait: int = 256
     reset_clocks: int = 16
     edge: float = 0.2e-9
     dither_seed: int = 1
@@ -59,6 +61,9 @@ class Settings:
             raise ValueError(f"edge {self.edge} s does not fit a quarter clock")
         if not 2 <= self.sample_bits <= 20:
             raise ValueError(f"{self.sample_bits} sample bits are outside 2 to 20")
+        if self.wake_wait < self.code_wait:
+            raise ValueError(f"wake wait of {self.wake_wait} clocks is shorter than the "
+                             f"code wait of {self.code_wait}")
 
     @property
     def period(self) -> float:
@@ -105,7 +110,8 @@ def compile_search(folder: Path, settings: Settings,
     target = folder / "search.vvp"
     overrides = {"SAMPLE_BITS": settings.sample_bits, "PHASE_BITS": settings.phase_bits,
                  "TONE_STEP": settings.tone_step, "DWELL_LOG2": settings.dwell_log2,
-                 "POWER_UP_WAIT": settings.power_up_wait, "CODE_WAIT": settings.code_wait}
+                 "POWER_UP_WAIT": settings.power_up_wait, "CODE_WAIT": settings.code_wait,
+                 "WAKE_WAIT": settings.wake_wait}
     command = ["iverilog", "-g2012", "-o", str(target), "-s", WRAPPER]
     for name, value in overrides.items():
         command += ["-P", f"{WRAPPER}.{name}={value}"]
@@ -229,7 +235,8 @@ def logic_lines(vvp: Path, settings: Settings, run_folder: Path,
     name = os.path.relpath(Path(vvp).resolve(), Path(run_folder).resolve())
     if name != name.lower():
         raise ValueError(f"{name}: ngspice would lowercase the logic's path from {run_folder}")
-    inputs = (["reset_n", "clock", "search"] + [f"pin{bit}" for bit in reversed(range(TRIM_BITS))]
+    inputs = (["en", "reset_n", "clock", "search"]
+              + [f"pin{bit}" for bit in reversed(range(TRIM_BITS))]
               + [f"sample{bit}" for bit in reversed(range(settings.sample_bits))])
     outputs = ["done"] + [f"trim{bit}" for bit in reversed(range(TRIM_BITS))]
     resistors = "\n".join(f"r{node}_drive {output}_level {node} 1k"
@@ -258,13 +265,18 @@ aoutput [{digital_out}] [{analog_out}] logic_output
 
 def search_lines(settings: Settings, node: str, dither: str,
                  resets: Sequence[tuple[float, bool]], modes: Sequence[tuple[float, bool]],
-                 pins: Sequence[tuple[float, int]], vvp: Path, run_folder: Path) -> str:
-    """Clock, converter on node with the dither text, reset, mode and pin levels, and the logic."""
+                 pins: Sequence[tuple[float, int]], vvp: Path, run_folder: Path,
+                 enables: Sequence[tuple[float, bool]] = ((0.0, True),)) -> str:
+    """Clock, converter on node with the dither text, levels and pins, and the logic.
+
+    The levels are reset, en and mode, and en stays high unless enables gives its own events.
+    """
     return f"""{clock_lines(settings)}
 {converter_lines(node, settings.sample_bits)}
 {dither}
-* reset, mode and trim pins
+* reset, enable, mode and trim pins
 {level_lines("reset", "reset_n", list(resets), settings)}
+{level_lines("en", "en", list(enables), settings)}
 {level_lines("search", "search", list(modes), settings)}
 {pin_lines(list(pins), settings)}
 {logic_lines(vvp, settings, run_folder)}"""

@@ -20,14 +20,15 @@ LSB = VDD / 1024
 ECHO = """`timescale 1ns/1ps
 module scoria_trim_search_cosim #(
     parameter int SAMPLE_BITS = 10, parameter int PHASE_BITS = 9, parameter int TONE_STEP = 65,
-    parameter int DWELL_LOG2 = 14, parameter int POWER_UP_WAIT = 65536,
-    parameter int CODE_WAIT = 256
-) (input [16:0] controls, output reg [4:0] status);
+    parameter int DWELL_LOG2 = 14, parameter int POWER_UP_WAIT = 1024,
+    parameter int CODE_WAIT = 256, parameter int WAKE_WAIT = 1024
+) (input [17:0] controls, output reg [4:0] status);
     always @(posedge controls[15] or negedge controls[16])
         if (!controls[16]) status <= 5'b10101;
         else case (controls[13:10])
             4'd0: status <= controls[4:0];
             4'd1: status <= controls[9:5];
+            4'd2: status <= {controls[17], 4'b0010};
             default: status <= {controls[14], controls[13:10]};
         endcase
 endmodule
@@ -135,12 +136,14 @@ def test_bridges_carry_each_bit_to_its_place(tmp_path):
         f"vnode node 0 dc {voltage}", "vdither dither 0 dc 0",
         cosim.clock_lines(SETTINGS), cosim.converter_lines("node"),
         cosim.level_lines("reset", "reset_n", [(0.0, False), (2.25 * period, True)], SETTINGS),
+        cosim.level_lines("en", "en", [(0.0, True), (18.25 * period, False)], SETTINGS),
         cosim.level_lines("search", "search", [(0.0, True)], SETTINGS),
-        cosim.pin_lines([(0.0, 0), (6.25 * period, 1), (10.25 * period, 9)], SETTINGS),
+        cosim.pin_lines([(0.0, 0), (6.25 * period, 1), (10.25 * period, 9), (15.25 * period, 2)],
+                        SETTINGS),
         cosim.logic_lines(vvp, SETTINGS, tmp_path),
         "ctrim3 trim3 0 10f", "ctrim2 trim2 0 10f", "ctrim1 trim1 0 10f", "ctrim0 trim0 0 10f"])
     names = ["v(done_level)"] + [f"v(trim{bit}_level)" for bit in (3, 2, 1, 0)]
-    time, columns = run_deck(tmp_path, body, 16 * period, names)
+    time, columns = run_deck(tmp_path, body, 22 * period, names)
     status = cosim.decode_levels([columns[name] for name in names], VDD)
 
     def status_at(clocks):
@@ -151,6 +154,8 @@ def test_bridges_carry_each_bit_to_its_place(tmp_path):
     assert status_at(5.5) == code & 0b11111
     assert status_at(9.5) == code >> 5
     assert status_at(14.5) == 0b11001
+    assert status_at(17.5) == 0b10010
+    assert status_at(20.5) == 0b00010
 
 
 def test_logic_with_capitals_below_the_run_folder_is_refused(tmp_path):
@@ -162,7 +167,7 @@ def test_compile_fails_on_a_missing_or_broken_source(tmp_path):
     with pytest.raises(FileNotFoundError):
         cosim.compile_search(tmp_path, SETTINGS, [tmp_path / "absent.sv"])
     broken = tmp_path / "broken.sv"
-    broken.write_text("module scoria_trim_search_cosim(input [16:0] controls\n")
+    broken.write_text("module scoria_trim_search_cosim(input [17:0] controls\n")
     with pytest.raises(RuntimeError, match="iverilog failed"):
         cosim.compile_search(tmp_path / "logic", SETTINGS, [broken])
 
@@ -221,6 +226,25 @@ def test_pin_levels_follow_the_code_msb_first():
     assert [level for _, level in levels["pin1"]] == [0, 0, 1]
     assert [level for _, level in levels["pin0"]] == [1, 1, 0]
     assert levels["pin3"][2][0] - levels["pin3"][1][0] == pytest.approx(SETTINGS.edge)
+
+
+def test_en_is_held_high_unless_its_events_are_given(tmp_path):
+    arguments = (SETTINGS, "samp", "* no dither", [(0.0, False), (1e-7, True)], [(0.0, True)],
+                 [(0.0, 8)], tmp_path / "search.vvp", tmp_path)
+    text = cosim.search_lines(*arguments)
+    assert pwl_levels(text)["en"] == [(0.0, 1.0)]
+    assert "ainput [en reset_n clock search pin3" in text
+    paused = cosim.search_lines(*arguments, enables=[(0.0, True), (2e-6, False), (3e-6, True)])
+    levels = pwl_levels(paused)["en"]
+    assert [level for _, level in levels] == [1, 1, 0, 0, 1]
+    assert levels[2][0] - levels[1][0] == pytest.approx(SETTINGS.edge)
+
+
+def test_wake_wait_reaches_the_logic_and_covers_the_code_wait(tmp_path):
+    with pytest.raises(ValueError, match="wake wait"):
+        cosim.Settings(code_wait=128, wake_wait=100)
+    cosim.compile_search(tmp_path / "logic", cosim.Settings(wake_wait=300))
+    assert "WAKE_WAIT=300" in (tmp_path / "logic" / "iverilog.log").read_text()
 
 
 def test_pin_events_out_of_range_or_order_fail():
