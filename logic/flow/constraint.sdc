@@ -12,14 +12,14 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # converter output, registered on the same edge
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {sample[*] search trim_pins[*] rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {sample[*] search trim_pins[*] rst_n en}]
 set_input_delay -max [expr {0.3 * $period}] -clock clk [get_ports {sample[*]}]
 set_input_delay -min 0.0 -clock clk [get_ports {sample[*]}]
 
-# Pins and reset change at any time and pass through synchronisers, so they keep
+# Pins, en and reset change at any time and pass through synchronisers, so they keep
 # a bound on setup and no hold check.
-set_max_delay -ignore_clock_latency $period -from [get_ports {search trim_pins[*] rst_n}]
-set_false_path -hold -from [get_ports {search trim_pins[*] rst_n}]
+set_max_delay -ignore_clock_latency $period -from [get_ports {search trim_pins[*] rst_n en}]
+set_false_path -hold -from [get_ports {search trim_pins[*] rst_n en}]
 
 # trim DAC switches and the done flag
 set_load 0.02 [all_outputs]
