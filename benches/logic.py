@@ -43,7 +43,7 @@ LEVELS = ["v(done_level)"] + [f"v(trim{bit}_level)" for bit in (3, 2, 1, 0)]
 
 # The product's dwell and code wait. The power-up wait is short, because the
 # model and the planted source have no bias lines to settle; the product's
-# 65536 clocks are held against the transistors' settling by the settle bench.
+# 1024 clocks are held against the transistors' settling by the settle bench.
 PRODUCT = cosim.Settings(dwell_log2=14, code_wait=256, power_up_wait=256, dither_seed=1,
                          tail_clocks=512)
 SEQUENCE = cosim.Settings(dwell_log2=9, code_wait=96, power_up_wait=256, dither_seed=1,
