@@ -8,7 +8,7 @@ scoria buffer bandwidth into the sampling load
 
 * unit small signal on the 0.25 V common mode
 vsrc src 0 dc 0.25 ac 1
-xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
+xdut in out iref trim3 trim2 trim1 trim0 en vdd 0 scoria_buffer
 
 .save v(samp)
 

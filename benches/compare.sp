@@ -9,7 +9,7 @@ scoria buffer against a plain NMOS follower
 
 * buffer, 400 mVpp at 0.25 V common mode
 vsrc src 0 dc 0.25 ac 1 sin(0.25 0.2 10meg)
-xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
+xdut in out iref trim3 trim2 trim1 trim0 en vdd 0 scoria_buffer
 
 * reference follower on its own supply, so that each current can be read
 * The control block sets iref_ref, the level and the amplitude of vsrc_ref.

@@ -14,5 +14,9 @@ rtrim2 trim2_drive trim2 1k
 rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 
+* enable pin, held high through 1 kOhm
+ven en_drive 0 dc {vdd}
+ren en_drive en 1k
+
 * source impedance, sampling switch and capacitor
 .include signal_path.inc

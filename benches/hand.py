@@ -117,7 +117,7 @@ wrdata tran.txt v(out) v(in)""" if tone else ""
 
 * input and buffer
 {source}
-xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
+xdut in out iref trim3 trim2 trim1 trim0 en vdd 0 scoria_buffer
 
 .options method=gear reltol=1e-4
 .save v(out) v(in) v({p_net}) v(vdd)

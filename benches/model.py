@@ -97,7 +97,7 @@ vlevel src tone dc {VIN_REF} pwl(
 + )
 vtone tone 0 dc 0 sin(0 {PROBE_AMPLITUDE} {TONE_FREQ:.9g})
 vprobe in in_dut dc 0
-xdut in_dut out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
+xdut in_dut out iref trim3 trim2 trim1 trim0 en vdd 0 scoria_buffer
 
 .options method=gear reltol=1e-4
 .save v(samp) v(in) i(vprobe)
@@ -123,7 +123,7 @@ def transistor_deck(code: int, includes: list[Path]) -> str:
 
 * input tone and buffer
 {tone_source()}
-xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
+xdut in out iref trim3 trim2 trim1 trim0 en vdd 0 scoria_buffer
 
 .options method=gear reltol=1e-4
 .save v(samp) v(in)

@@ -7,7 +7,7 @@ scoria buffer output noise on the sampling capacitor
 .param code=8
 
 vsrc src 0 dc 0.25 ac 1
-xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
+xdut in out iref trim3 trim2 trim1 trim0 en vdd 0 scoria_buffer
 
 * KLU gives wrong results in .noise in this ngspice, so use Sparse 1.3
 .options sparse

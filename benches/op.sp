@@ -8,7 +8,7 @@ scoria buffer headroom at the crest and trough
 
 * the control block moves the DC level over the 0.25 V +- 0.2 V swing
 vsrc src 0 dc 0.25
-xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
+xdut in out iref trim3 trim2 trim1 trim0 en vdd 0 scoria_buffer
 
 * Each replica below is the kit device of one buffer device, its terminals
 * copied from that device's nets through unity-gain sources. It reads V_DS,

@@ -8,7 +8,7 @@ scoria buffer supply power
 
 * 400 mVpp at 0.25 V common mode
 vsrc src 0 dc 0.25 sin(0.25 0.2 10meg)
-xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
+xdut in out iref trim3 trim2 trim1 trim0 en vdd 0 scoria_buffer
 
 .save v(vdd) i(vdd)
 

@@ -15,9 +15,12 @@ rtrim2 trim2_drive trim2 1k
 rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 
+* enable tied to the supply through 1 kOhm, so that it rises with it
+ren vdd en 1k
+
 * input held at its common mode
 vsrc src 0 dc 0.25
-xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
+xdut in out iref trim3 trim2 trim1 trim0 en vdd 0 scoria_buffer
 
 .options method=gear reltol=1e-4
 .save v(xdut.vbp) v(xdut.vbn) v(xdut.vcas)

@@ -50,7 +50,7 @@ iref vdd iref dc 10u
 
 * calibration tone and buffer
 vsrc src 0 dc {COMMON_MODE} sin({COMMON_MODE} {AMPLITUDE} {settings.tone_hz:.9g})
-xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
+xdut in out iref trim3 trim2 trim1 trim0 en vdd 0 scoria_buffer
 
 * reset held from the operating point, search mode throughout, pins at code 8
 {cosim.search_lines(settings, "samp", cosim.dither_file_lines(settings, settings.stop, folder),

@@ -44,7 +44,7 @@ def deck(code: int, freq: float, includes: list[Path]) -> str:
 
 * input tone and buffer
 vsrc src 0 dc 0.25 sin(0.25 0.2 {freq:.9g})
-xdut in out iref trim3 trim2 trim1 trim0 vdd 0 scoria_buffer
+xdut in out iref trim3 trim2 trim1 trim0 en vdd 0 scoria_buffer
 
 * reltol=1e-4 keeps the numerical floor of the THD far below the design. At the
 * default 1e-3 HD3 moves by about 0.5 dB, and a tighter 1e-5 changes nothing.
