@@ -19,7 +19,11 @@ TRANSPARENT = {"xdut", "xcore", "xpsf", "xnsf"}
 VBP_DIODE = "bias_vbp_diode"
 
 # Blocks whose devices are also summed into one figure.
-BLOCKS = ("bias", "trim")
+BLOCKS = ("bias", "trim", "start", "enable")
+
+# nets of the en buffer's outputs, which only the power-down switches and the
+# fast start use
+ENABLE_NETS = {"en", "en_n", "en_buf"}
 
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
@@ -95,6 +99,13 @@ def role(model: str, nets: list[str]) -> str | None:
         return None
     drain, gate, source, bulk = nets[:4]
     channel = {drain, source}
+
+    # The fast start's devices each touch one of its own nets, flattened as
+    # xstart_NAME, and the power-down switches and en buffer an en net.
+    if any(net.startswith("xstart_") for net in (drain, gate, source)):
+        return "start"
+    if ENABLE_NETS & {drain, gate, source}:
+        return "enable"
     if model == "pfet_01v8_lvt":
         return "mp1"
     if model == "nfet_01v8_lvt":

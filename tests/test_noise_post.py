@@ -11,7 +11,7 @@ from noise_post import NoiseError, contributors, extracted_roles  # noqa: E402
 
 EXTRACTED = """\
 * scoria_buffer, extracted
-.subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 vdd vss
+.subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 en vdd vss
 X0 xcore_p in vss vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7
 X1 out vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1
 X2 vdd vbp xcore_p vdd sky130_fd_pr__pfet_01v8 w=4 l=1
@@ -29,6 +29,10 @@ X13 vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.85 l=2
 X14 vss vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=1
 X15 iref a_10_20# vss sky130_fd_pr__res_high_po_0p35 l=100
 X16 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+X17 xstart_xsense_clamp_p vbp vbp_diode vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+X18 iref xstart_hold vbn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5
+X19 xstart_vbn_short iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1
+X20 iref en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 C0 xcore_p vss 1f
 .ends
 """
@@ -43,7 +47,8 @@ def test_extracted_devices_take_their_schematic_names(tmp_path):
                      "x5": "trim_steer", "x6": "trim_dump", "x7": "trim_dummy",
                      "x8": "trim_drive", "x9": "bias_diode", "x10": "bias_branch",
                      "x11": "bias_cas_sink", "x12": "bias_vbp_diode", "x13": "bias_cas_diode",
-                     "x14": "bias_dummy", "x15": "bias_filter"}
+                     "x14": "bias_dummy", "x15": "bias_filter", "x17": "start",
+                     "x18": "start", "x19": "start", "x20": "enable"}
 
 
 def test_fingers_fold_into_one_device(tmp_path):
@@ -61,7 +66,7 @@ def test_fingers_fold_into_one_device(tmp_path):
 
 def test_schematic_core_keeps_its_names(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(".subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 vdd vss\n"
+    path.write_text(".subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 en vdd vss\n"
                     "xcore in out vbp vbp_diode vbn vcas trim3 trim2 trim1 trim0 vdd vss scoria_core\n"
                     ".ends\n")
     assert extracted_roles(path) == {}

@@ -1,6 +1,7 @@
 scoria bias check
 
 .include ../../circuits/scoria_core.spice
+.include ../../circuits/scoria_enable.spice
 
 * KLU gives wrong results in .noise in this ngspice, so use Sparse 1.3
 .options sparse
@@ -15,6 +16,11 @@ vcore vdd_core 0 {vdd}
 iref vdd_ref iref dc 10u ac 1
 xbias iref vbp_diode vbp vbn vcas vdd_bias 0 scoria_bias
 xvbp_diode vbp_diode vdd_bias scoria_vbp_diode
+
+* power-down switches and fast-start bypasses in place and off, en high and
+* released, so that their leakage reaches the lines as in the macro
+xenable vdd_bias en_n en_buf iref vbp_diode vdd_bias 0 scoria_enable
+xsense iref vbn vbn_ready vbp_diode vbp vbp_busy 0 vdd_bias vdd_bias 0 scoria_start_sense
 
 * M_P2 as drawn in the PMOS follower, with M_P1 cut off by its gate on vdd
 vsource_gate source_gate 0 {vdd}
