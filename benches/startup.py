@@ -25,7 +25,13 @@ ROOT = Path.cwd()
 # dwell of 256 samples still holds every phase. That halves the transistor run
 # on the extracted macro (design notes, "Start-up bench on the macro").
 SETTINGS = replace(cosim.STARTUP, sample_bits=16, code_wait=128, phase_bits=8, tone_step=33,
-                   dwell_log2=8)
+                   dwell_log2=8, wake_wait=512)
+# One power-down in mid-search: en falls halfway through this code's dwell and
+# stays low for EN_LOW, and the reference follows en. The logic's wake wait
+# of 512 clocks (6.4 us) covers the macro's wake-up with the reference
+# arriving with en.
+PAUSE_CODE = 7
+EN_LOW = 2e-6
 COMMON_MODE = 0.25
 AMPLITUDE = 0.2
 # transient step limit, which is the output grid too, in points a tone period
@@ -38,25 +44,43 @@ BYPASS = True
 LEVELS = ["v(done_level)"] + [f"v(trim{bit}_level)" for bit in (3, 2, 1, 0)]
 
 
+def pause_times(settings: cosim.Settings) -> tuple[float, float]:
+    """Times at which en falls, halfway through the paused code's dwell, and rises again."""
+    clocks = (settings.power_up_wait + PAUSE_CODE * (settings.code_wait + settings.dwell_samples)
+              + settings.code_wait + settings.dwell_samples // 2)
+    fall = settings.release + clocks * settings.period
+    return fall, fall + EN_LOW
+
+
+def stop_time(settings: cosim.Settings) -> float:
+    """The run's end: the search without a pause, then the pause, the wake wait and a dwell."""
+    return settings.stop + EN_LOW + (settings.wake_wait + settings.dwell_samples) * settings.period
+
+
 def deck(vvp: Path, includes: list[Path], folder: Path) -> str:
     settings = SETTINGS
     step = 1.0 / (settings.tone_hz * STEPS_PER_PERIOD)
+    fall, rise = pause_times(settings)
+    edge = settings.edge
+    stop = stop_time(settings)
     return f"""* scoria-buffer start-up trim search
 {include_lines(includes)}
 
-* supply and reference
+* supply, and the reference off while en is low
 vdd vdd 0 {{vdd}}
-iref vdd iref dc 10u
+iref vdd iref pwl(0 10u {fall:.6e} 10u {fall + edge:.6e} 0 {rise:.6e} 0 {rise + edge:.6e} 10u)
 
 * calibration tone and buffer
 vsrc src 0 dc {COMMON_MODE} sin({COMMON_MODE} {AMPLITUDE} {settings.tone_hz:.9g})
 xdut in out iref trim3 trim2 trim1 trim0 en vdd 0 scoria_buffer
 
-* reset held from the operating point, search mode throughout, pins at code 8
-{cosim.search_lines(settings, "samp", cosim.dither_file_lines(settings, settings.stop, folder),
+* reset held from the operating point, search mode throughout, pins at code 8, one
+* power-down in mid-search
+{cosim.search_lines(settings, "samp", cosim.dither_file_lines(settings, stop, folder),
                     [(0.0, False), (settings.release, True)], [(0.0, True)],
-                    [(0.0, cosim.NOMINAL_CODE)], vvp, folder)}
-{cosim.transient_control(["v(samp)"] + LEVELS, step, settings.stop, step, bypass=BYPASS)}
+                    [(0.0, cosim.NOMINAL_CODE)], vvp, folder,
+                    enables=[(0.0, True), (fall, False), (rise, True)])}
+{cosim.transient_control(["v(samp)"] + LEVELS, step, stop, step, bypass=BYPASS)}
 .end
 """
 
@@ -83,6 +107,16 @@ def measure(path: Path, vdd: float) -> dict[str, float]:
     search = cosim.read_search(time_points, trim_codes, done, settings, source=path)
     print(f"startup: search ends on code {search.result}, done at "
           f"{search.finished * 1e6:.2f} us", file=sys.stderr, flush=True)
+
+    # the paused code must dwell again after en rises and the wake wait
+    fall, rise = pause_times(settings)
+    resumed = search.dwells[PAUSE_CODE][0] - rise
+    wake_wait = settings.wake_wait * settings.period
+    if resumed < wake_wait - 2 * settings.period:
+        raise ValueError(f"code {PAUSE_CODE}'s dwell starts {resumed * 1e6:.3f} us after en "
+                         f"rises, before the wake wait of {wake_wait * 1e6:.2f} us ends")
+    print(f"startup: code {PAUSE_CODE} dwells again {resumed * 1e6:.2f} us after en rises",
+          file=sys.stderr, flush=True)
 
     # measure each dwell
     hd2_db = {}
@@ -112,6 +146,7 @@ def measure(path: Path, vdd: float) -> dict[str, float]:
               f"of them", file=sys.stderr, flush=True)
 
     figures = {"search_code": search.result, "dwell_code": dwell_code,
+               "resume_us": resumed * 1e6,
                "code_error": abs(search.result - dwell_code),
                "search_loss_db": hd2_db[search.result] - hd2_db[dwell_code],
                "seed_share_pct": 100 * shares[f"this dwell, {settings.sample_bits} bits"],
@@ -138,7 +173,10 @@ def main() -> int:
 
         # run the search
         began = time.monotonic()
-        print(f"startup: simulating {SETTINGS.stop * 1e6:.1f} us", file=sys.stderr, flush=True)
+        fall, rise = pause_times(SETTINGS)
+        print(f"startup: simulating {stop_time(SETTINGS) * 1e6:.1f} us, en low from "
+              f"{fall * 1e6:.2f} to {rise * 1e6:.2f} us in code {PAUSE_CODE}'s dwell",
+              file=sys.stderr, flush=True)
         folder = work / "search"
         run_ngspice(folder, deck(vvp, includes, folder), "start-up search")
         cosim.check_log(folder / "ngspice.log")

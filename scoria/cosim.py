@@ -414,7 +414,8 @@ def read_search(time: np.ndarray, trim_codes: np.ndarray, done: np.ndarray,
     """Each code's dwell window and the code held once done rises.
 
     Every code from 0 to 15 must appear once, in turn, for at least its wait and
-    its dwell, and done must rise after code 15 and stay high to the end.
+    its dwell, and done must rise after code 15 and stay high to the end. A code
+    that en paused (any but the last) is read at the dwell that follows the pause.
     """
     time = np.asarray(time, dtype=float)
     done = np.asarray(done, dtype=bool)
@@ -440,15 +441,24 @@ def read_search(time: np.ndarray, trim_codes: np.ndarray, done: np.ndarray,
                                     f"(codes seen: {codes})")
     # The logic registers each sample half a clock after the converter takes it
     # and adds it in a clock later, so each window sits a clock before the dwell.
+    # A code held longer than its wait, dwell and a further code wait was paused
+    # by en, and its dwell is the one that ends as the code changes.
     dwells = {}
     wait = settings.code_wait * settings.period
     length = settings.dwell_samples * settings.period
     for segment in searching[start:start + len(CODES)]:
-        if segment.stop - segment.start < wait + length - settings.period:
-            raise WaveformError(source, f"code {segment.code} is held for "
-                                        f"{(segment.stop - segment.start) * 1e6:.3f} us, "
+        held = segment.stop - segment.start
+        if held < wait + length - settings.period:
+            raise WaveformError(source, f"code {segment.code} is held for {held * 1e6:.3f} us, "
                                         f"under its wait and dwell")
-        begin = segment.start + wait - settings.period
+        if held > 2 * wait + length:
+            if segment.code == CODES[-1]:
+                raise WaveformError(source, f"code {segment.code} is held for "
+                                            f"{held * 1e6:.3f} us, and a pause in the last "
+                                            f"code cannot be told from its comparison")
+            begin = segment.stop - length - settings.period
+        else:
+            begin = segment.start + wait - settings.period
         dwells[segment.code] = (begin, begin + length)
 
     # read the result

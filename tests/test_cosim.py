@@ -276,10 +276,15 @@ def test_garbled_levels_fail():
         cosim.decode_levels([levels[0][:2], *levels[1:]], VDD)
 
 
-def synthetic_search(settings=SETTINGS, result=5, codes=cosim.CODES, per_clock=8, dwell=None):
-    """Trim codes and done of a search on a grid of per_clock points a clock."""
+def synthetic_search(settings=SETTINGS, result=5, codes=cosim.CODES, per_clock=8, dwell=None,
+                     paused=None, pause=0):
+    """Trim codes and done of a search on a grid of per_clock points a clock.
+
+    The code paused, if any, is held pause clocks longer.
+    """
     dwell = settings.code_wait + settings.dwell_samples if dwell is None else dwell
-    clocks = [(40, 8)] + [(dwell, code) for code in codes] + [(100, result)]
+    clocks = ([(40, 8)] + [(dwell + (pause if code == paused else 0), code) for code in codes]
+              + [(100, result)])
     trim = np.concatenate([np.full(count * per_clock, code) for count, code in clocks])
     done = np.zeros(len(trim), dtype=bool)
     done[-100 * per_clock + 3:] = True
@@ -305,6 +310,26 @@ def test_search_windows_and_result_are_read():
         change = (40 * SETTINGS.period) + code * length
         assert start == pytest.approx(change + (SETTINGS.code_wait - 1) * SETTINGS.period)
         assert stop - start == pytest.approx(SETTINGS.dwell_samples * SETTINGS.period)
+
+
+def test_a_paused_code_is_read_at_its_last_dwell():
+    pause = 3 * SETTINGS.code_wait
+    time, trim, done = synthetic_search(paused=7, pause=pause)
+    search = cosim.read_search(time, trim, done, SETTINGS)
+    length = (SETTINGS.code_wait + SETTINGS.dwell_samples) * SETTINGS.period
+    for code, (start, stop) in search.dwells.items():
+        change = (40 * SETTINGS.period) + code * length + (pause * SETTINGS.period if code > 7
+                                                            else 0)
+        offset = (SETTINGS.code_wait + (pause if code == 7 else 0) - 1) * SETTINGS.period
+        print(f"code {code}: window from {start * 1e6:.4f} us")
+        assert start == pytest.approx(change + offset)
+        assert stop - start == pytest.approx(SETTINGS.dwell_samples * SETTINGS.period)
+
+
+def test_a_pause_in_the_last_code_fails():
+    time, trim, done = synthetic_search(paused=15, pause=3 * SETTINGS.code_wait)
+    with pytest.raises(WaveformError, match="last code"):
+        cosim.read_search(time, trim, done, SETTINGS)
 
 
 @pytest.mark.parametrize("case, message", [
