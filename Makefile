@@ -4,7 +4,7 @@ CONFIG := signoff/scoria_buffer.toml
 PYTHON ?= python3
 TT_BENCHES := tran trim compare ac noise power op
 
-.PHONY: all results test pytest signoff blocks crossings balance clean_current filter_study plots rows layout layout_png clean model model_params
+.PHONY: all results test pytest signoff blocks crossings balance clean_current filter_study sense_stuck plots rows layout layout_png clean model model_params
 
 all: results
 
@@ -34,7 +34,7 @@ signoff: layout model
 # shortest benches at the crossings of the ranges on the extracted macro, outside CI
 CROSSINGS := ss_cold_rc_low,ff_hot_low_supply,ff_hot_rc_high,slow_n_fast_p,fast_n_slow_p
 crossings: layout
-	@for bench in tran trim op ac; do \
+	@for bench in tran trim op ac wakeup standby settle; do \
 		echo "== $$bench ($(CROSSINGS))"; \
 		signoff sim benches/crossings/scoria_crossings.toml $$bench --corner $(CROSSINGS) \
 			--samples 0 --out build/crossings/$$bench || exit 1; \
@@ -51,6 +51,10 @@ clean_current:
 # noise, power-up and THD with 22, 9 and 6 MIM squares on each bias filter, outside CI
 filter_study:
 	bash benches/filter_study.sh
+
+# wake-up with both fast-start senses held at busy, on a patched copy, outside CI
+sense_stuck:
+	bash benches/sense_stuck.sh
 
 # datasheet plots from the last sign-off run
 plots:

@@ -7,11 +7,13 @@ scoria buffer wake-up from power-down
 * on (on = 1) and gives the settled THD. The second (on = 0) starts in
 * power-down with the reference off, raises en at 0.2 us and the reference
 * 5 us later, each with a real edge.
-.param on=1
+* The reference's rise time is a parameter, for studies of slower
+* references outside CI.
+.param on=1 ref_rise=20n
 vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 {on*vdd} 0.2u {on*vdd} 0.202u {vdd})
 ren en_drive en 1k
-iref vdd iref pwl(0 {on*10u} 5.2u {on*10u} 5.22u 10u)
+iref vdd iref pwl(0 {on*10u} 5.2u {on*10u} {5.2u+ref_rise} 10u)
 
 * trim pins at code 8
 vtrim3 trim3_drive 0 dc {vdd}
@@ -45,8 +47,8 @@ wrdata settled.txt v(samp) v(xdut.xstart.hold)
 alterparam on=0
 reset
 tran 0.390625n 14.2u 0 0.390625n
-linearize v(samp)
-wrdata wake.txt v(samp)
+linearize v(samp) v(xdut.xstart.hold)
+wrdata wake.txt v(samp) v(xdut.xstart.hold)
 quit
 .endc
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import numpy as np  # noqa: E402
+
 from scoria.post import print_figures  # noqa: E402
 from scoria.thd import WaveformError, harmonics, read_wrdata  # noqa: E402
 from scoria.wakeup import wakeup_time, window_thd  # noqa: E402
@@ -20,22 +22,28 @@ HOLD_LIMIT = 0.1
 def measure(folder: Path, vdd: float) -> dict[str, float]:
     # settled value, with every bypass open
     time, columns = read_wrdata(folder / "settled.txt", ["v(samp)", "v(xdut.xstart.hold)"])
-    hold = columns["v(xdut.xstart.hold)"]
-    if max(abs(hold)) > HOLD_LIMIT * vdd:
+    settled_hold = float(max(abs(columns["v(xdut.xstart.hold)"])))
+    if settled_hold > HOLD_LIMIT * vdd:
         raise ValueError(f"a bypass is closed in the settled run (bypass gate up to "
-                         f"{max(abs(hold)):.3f} V), so it gives no settled value")
+                         f"{settled_hold:.3f} V), so it gives no settled value")
     settled = harmonics(time, columns["v(samp)"], FREQ, PERIODS, source=folder / "settled.txt")
 
-    # THD window by window after en rises
-    time, columns = read_wrdata(folder / "wake.txt", ["v(samp)"])
+    # THD window by window after en rises, and the time the bypasses open
+    time, columns = read_wrdata(folder / "wake.txt", ["v(samp)", "v(xdut.xstart.hold)"])
+    hold = columns["v(xdut.xstart.hold)"]
+    closed = np.flatnonzero(hold > vdd / 2)
+    if len(closed) == 0 or closed[-1] == len(hold) - 1:
+        raise ValueError("the bypasses do not open in the wake-up run")
+    released = time[closed[-1] + 1] - EN_RISE
     windows = window_thd(time, columns["v(samp)"], FREQ, PERIODS, EN_RISE,
                          source=folder / "wake.txt")
     for end, thd in windows:
         print(f"wakeup_post: window ending {(end - EN_RISE) * 1e6:5.2f} us after en: "
               f"THD {thd:7.2f} dB", file=sys.stderr)
     wakeup = wakeup_time(windows, settled.thd_db, EN_RISE)
-    return {"wakeup_us": wakeup * 1e6, "settled_thd_db": settled.thd_db,
-            "settled_hold_v": float(max(abs(hold))),
+    return {"wakeup_us": wakeup * 1e6, "release_us": released * 1e6,
+            "settled_thd_db": settled.thd_db,
+            "settled_hold_v": settled_hold,
             "last_window_thd_db": windows[-1][1]}
 
 
