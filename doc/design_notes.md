@@ -134,3 +134,35 @@ The mirror inputs are single-finger islands one ring pitch apart, so that neighb
 ## Start-up bench on the macro
 
 The first clean-clone CI run on the whole extracted macro (revision fbbb29b) took 238 minutes of processor time, against the 120 that CI allows, and about 147 of them were the four start-up runs at about 36 minutes each. A scratch run of the first 3 us of the start-up deck at tt took the same 6,784 time points on the extracted macro as on the schematic, but 2.5 times the device load time. The macro extracts M_N2, M_N1 and M_P1 as 99 single-finger devices where the schematic has three, and its array and mirror hold about 70 dummies. Two changes cut the run. The bench's tone is now 33/256 of the clock, so that a dwell of 256 samples still holds every phase, and the run is 79 us long in place of 130 us. The deck also lets ngspice bypass a device whose terminal voltages moved less than the tolerances, as the dummies and the bias devices do. Over one dwell at tt, bypass moved HD2 on samp by 0.03 dB and HD3 by 0.04 dB, and the search's result and its own best dwell come from the same waveform. At tt the run then took 564 s of processor time against 1,696 s before (start-up bench at tt on the extracted macro, outside CI, with other runs beside it). The planted inverted-tie fault had rerun the whole logic bench, about 15 minutes of processor time, and the Icarus testbench's flat and tie cases now catch it in seconds. A clock with smooth tanh edges, which has no breakpoints, cut the time points threefold, but the holds then sampled at whichever time point fell near an edge, and the cosimulation test of the sampling instant failed, so the clock keeps its pulse source. Bypass in the trim bench moved THD at tt by up to 0.1 dB, so the benches that print the specification's THD rows run without it. The clean-clone CI run of revision 5788355 then took 117.5 minutes of processor time and 20 minutes of wall time on 8 cores, with each start-up run at about 13 minutes, and a second run with the same figures took 133.2 minutes. Runs side by side on all eight cores cost each other time, so `make test` now runs three sign-off jobs at a time, and the run of revision 8ef8460 took 108.0 minutes of processor time in 31 minutes of wall time, with start-up runs of 10 to 12 minutes. The same work on revision 41d80bc took 120.9 minutes in 36 minutes, so the processor time is still at the edge of CI's 120 minutes.
+
+## Fast start: a lagging mirror read as ready
+
+The first sense of the vbn line compared its two sense devices (gates on each side of the closed bypass) through a PMOS mirror fed by the diode side. In a scratch wake-up at tt it read ready while vbn still lay 45 mV below the diode node. The mirror's gates (about 2 pF at L = 8 to 16 um) charge from the sense current, which only starts as the diode turns on, so for the first few hundred nanoseconds the mirror delivered less than its share and the line side won. The mirror now takes the line side and its output is compared with the diode side directly, so a mirror still charging reads as busy, never as ready. Both senses are built that way.
+
+## Fast start: the sense's gate charge in the filtered line
+
+With the sense devices' gates on vbn and vbp, cutting their current at release moved their channel charge, and the lines ended 7 to 13 mV off their diodes (about 20% of the sink current), to settle through the 33 us filters. The line-side gate now reads its line through a small switch that opens on release, and the line keeps its charge; the diode-side gate sits on a node of a few kilohms, which recovers in nanoseconds.
+
+## Fast start: a PMOS bypass on vbp
+
+vbp sits about |V_T| above vss (0.47 to 0.84 V over the corners), so a PMOS bypass with its gate on vss had no gate drive left near the line's level and stopped conducting there. The vbp bypass is an NMOS with its gate on vdd when closed, like the vbn bypass, and a lvt clamp beside it carries the large gap of the pre-charge.
+
+## Fast start: vbn released before the output stage was up
+
+When each line released its own bypass, vbn was released while vbp was still charging. Once vbp came up, out rose from 0 to its level and coupled into vbn through M_N2's gate-drain capacitance (several picofarads while M_N2 is in triode), and vbn ended 12 mV above its diode, settling through its filter. Both bypasses are now released together, once both senses read ready, so that the output stage is at its operating point before either filter is left alone.
+
+## Fast start: slews limited by the reference
+
+With the bypasses closed the lines charge at the reference current: vbn by about 0.63 V at 10 uA, then vbp by about 1.15 V at 20 uA, and the diode of each line takes part of its current as it turns on. In scratch wake-ups THD came within 1 dB of its settled value 10.2 us after en at tt and about 11 us at ss_cold and ss_hot, with the reference 5 us after en. A pre-charge now brings each line, as soon as en rises, to where its diode runs near 3% of its current, with a boost that a detector of the diode's own kind stops, so that the stop level tracks the diode over the corners (0.12 V below the vbn diode, 60 mV of V_SG short of the vbp diode on the schematic). The reference then charges only the rest, and the same wake-up came to 7.8 us at tt and 8.6 us at ss_hot. The detector's regulated level also tells whether the reference has arrived: a skewed inverter reads it as absent, and a reference that lifts the diode above it as present.
+
+## Fast start: ngspice stopped on an NMOS at L = 20 um
+
+The first weak loads were nfet_01v8 and pfet_01v8 at W = 0.42 um, L = 20 um. At ss_cold ngspice stopped 6 ns after en rose with "timestep too small", on every variant until the NMOS load was shortened; L = 10 um runs at every corner. The loads are L = 10 um.
+
+## Fast start: timer against a PMOS threshold
+
+A timer that discharged a capacitor from vdd and released the bypasses through a PMOS gate fired as soon as the capacitor fell a threshold below vdd. At ff_hot, with a lower |V_T| and more current, that came 2.3 us after the reference, with vbp still 57 mV from its diode. The timer now charges an NMOS capacitor from a copy of the vbp diode's current and releases through an inverter at vdd/2, and it only runs once the reference is present.
+
+## Fast start: a release latch stuck halfway
+
+With the sense comparators' outputs driving the release latch's set stack directly, their ready levels (1.2 V for a high, 0.2 V for a low at tt) left the stack partly on against the latch's NMOS keeper, and the latch sat at 0.48 V until the timer set it. Each sense output now passes an inverter to full swing, and the latch is held low by a switch on reference-absent instead of a keeper, so that a partly-on stack has nothing to fight while the reference is absent and a fully-on stack sets it.
