@@ -227,8 +227,11 @@ class ModelParameters:
                     values[f"{prefix}{order}_{power}"] = 0.0 if held else float(value)
         return values
 
-    def card(self, name: str, title: list[str], linear_input: bool = False) -> str:
+    def card(self, name: str, title: list[str], linear_input: bool = False,
+             constants: dict[str, float] | None = None) -> str:
+        """The .model card of the fitted values, followed by constants given by the caller."""
         lines = [f"* {line}" for line in title]
         lines.append(f".model {name} {MODULE}")
-        lines += [f"+ {key}={value:.10e}" for key, value in self.values(linear_input).items()]
+        values = {**self.values(linear_input), **(constants or {})}
+        lines += [f"+ {key}={value:.10e}" for key, value in values.items()]
         return "\n".join(lines) + "\n"
