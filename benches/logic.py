@@ -30,6 +30,7 @@ AMPLITUDE = 0.2
 MODEL_NAME = "scoria_buffer_tt"
 ENVIRONMENT_STATEMENTS = ("vdd", "rsrc", "csrc")
 TRIM_STATEMENTS = ("vtrim3", "vtrim2", "vtrim1", "vtrim0", "rtrim3", "rtrim2", "rtrim1", "rtrim0")
+ENABLE_STATEMENTS = ("ven", "ren")
 
 # model curve runs
 CURVE_SETTLING_PERIODS = 3
@@ -245,12 +246,12 @@ pre_osdi {osdi}
 {statements}
 vsrc src 0 dc {COMMON_MODE} sin({COMMON_MODE} {AMPLITUDE} {tone_hz:.9g})
 
-* model, which holds its own load
-nbuffer in samp trim3 trim2 trim1 trim0 vdd 0 {MODEL_NAME}
+* model, which holds its own load, on the en node of the search logic
+nbuffer in samp trim3 trim2 trim1 trim0 en vdd 0 {MODEL_NAME}
 """
 
 
-def curve_deck(header: Path, model: str, trims: str) -> str:
+def curve_deck(header: Path, model: str, trims: str, enable: str) -> str:
     settings = PRODUCT
     tone_period = 1.0 / settings.tone_hz
     step = tone_period / CURVE_POINTS_PER_PERIOD
@@ -265,8 +266,9 @@ wrdata curve{code:02d}.txt v(samp)""" for code in cosim.CODES)
 .include "{header}"
 .param code=0
 {model}
-* trim pins from the code, as in the bench environment
+* trim pins from the code, and en held high, as in the bench environment
 {trims}
+{enable}
 .options method=gear reltol=1e-4
 .save v(samp)
 
@@ -487,10 +489,10 @@ def simulate(case: Case, work: Path, header: Path, source: str, vdd: float) -> R
     return Run(case, levels, seconds)
 
 
-def model_curve(work: Path, header: Path, model: str,
-                trims: str) -> tuple[dict[int, Harmonics], float]:
+def model_curve(work: Path, header: Path, model: str, trims: str,
+                enable: str) -> tuple[dict[int, Harmonics], float]:
     folder = work / "model_curve"
-    seconds = run_ngspice(folder, curve_deck(header, model, trims), "model curve")
+    seconds = run_ngspice(folder, curve_deck(header, model, trims, enable), "model curve")
     curve = {}
     for code in cosim.CODES:
         path = folder / f"curve{code:02d}.txt"
@@ -717,7 +719,7 @@ def main() -> int:
         if osdi.stat().st_mtime < source.stat().st_mtime:
             raise BenchError(f"{osdi} is older than {source}, run make model")
         environment = environment_statements(ROOT / "benches" / "environment.inc")
-        missing = [name for name in ENVIRONMENT_STATEMENTS + TRIM_STATEMENTS
+        missing = [name for name in ENVIRONMENT_STATEMENTS + TRIM_STATEMENTS + ENABLE_STATEMENTS
                    if name not in environment]
         if missing:
             raise BenchError(f"bench environment has no {', '.join(missing)}")
@@ -727,6 +729,7 @@ def main() -> int:
         return 1
     model = model_part(card, osdi, environment, PRODUCT.tone_hz)
     trims = "\n".join(environment[name] for name in TRIM_STATEMENTS)
+    enable = "\n".join(environment[name] for name in ENABLE_STATEMENTS)
 
     # run the curve, the searches and the sequences
     cases = [model_case(),
@@ -738,7 +741,7 @@ def main() -> int:
                           SEQUENCE),
              pins_then_search_case(), mode_change_case(), reset_case()]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        curve_future = pool.submit(model_curve, work, header, model, trims)
+        curve_future = pool.submit(model_curve, work, header, model, trims, enable)
         futures = {case.name: pool.submit(attempt, lambda case=case: simulate(
                        case, work, header, model if case.stimulus is None else
                        planted_lines(case.stimulus, case.settings), vdd), case)

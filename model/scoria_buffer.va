@@ -2,9 +2,10 @@
 
 `include "disciplines.vams"
 
-module scoria_buffer_va(in, samp, trim3, trim2, trim1, trim0, vdd, vss);
-    inout in, samp, trim3, trim2, trim1, trim0, vdd, vss;
-    electrical in, samp, trim3, trim2, trim1, trim0, vdd, vss;
+module scoria_buffer_va(in, samp, trim3, trim2, trim1, trim0, en, vdd, vss);
+    inout in, samp, trim3, trim2, trim1, trim0, en, vdd, vss;
+    electrical in, samp, trim3, trim2, trim1, trim0, en, vdd, vss;
+    electrical wake;
 
     // levels that the polynomials are written about
     parameter real vin_ref = 0.25;
@@ -13,6 +14,15 @@ module scoria_buffer_va(in, samp, trim3, trim2, trim1, trim0, vdd, vss);
     // trim pin threshold width, and the conductance that holds samp on its equation
     parameter real bit_width = 0.02 from (0:inf);
     parameter real gout = 1e-3 from (0:inf);
+
+    // power-down
+    // wake_time runs from en rising, with the reference present, until the output
+    // follows again. The 3.0 us is the wakeup bench at tt on the schematic (8.0 us
+    // from en, less the 5 us by which the reference trails en there), to be refitted
+    // once the extracted macro gives its own figure.
+    parameter real wake_time = 3.0e-6 from (0:inf);
+    parameter real sleep_time = 20e-9 from (0:inf);
+    parameter real gout_off = 1e-9 from (0:inf);
 
     // transfer y(x) = sum of ai x^i, x = V(in) - vin_ref, with ai = ai_0 + ai_1 code + ai_2 code^2
     parameter real a0_0 = 0.44;
@@ -71,7 +81,11 @@ module scoria_buffer_va(in, samp, trim3, trim2, trim1, trim0, vdd, vss);
         bit = 0.5 * (1.0 + tanh((level - 0.5 * high) / width));
     endfunction
 
-    real code, x, u, target, tau, cin;
+    // wake state at which the output reconnects, and the width of that step
+    localparam real wake_level = 0.5;
+    localparam real wake_width = 0.01;
+
+    real code, enable, charge_time, weight, x, u, target, tau, cin;
 
     analog begin
         // code from the pins, threshold at half the high level
@@ -79,6 +93,13 @@ module scoria_buffer_va(in, samp, trim3, trim2, trim1, trim0, vdd, vss);
              + 4.0 * bit(V(trim2, vss), V(vdd, vss), bit_width)
              + 2.0 * bit(V(trim1, vss), V(vdd, vss), bit_width)
              + bit(V(trim0, vss), V(vdd, vss), bit_width);
+
+        // wake state, charging towards 1 with en high and falling quickly with en low
+        enable = bit(V(en, vss), V(vdd, vss), bit_width);
+        charge_time = wake_time / ln(1.0 / (1.0 - wake_level));
+        I(wake) <+ gout * (charge_time * ddt(V(wake)) - enable * (1.0 - V(wake))
+                           + (1.0 - enable) * V(wake) * charge_time / sleep_time);
+        weight = 0.5 * (1.0 + tanh((V(wake) - wake_level) / wake_width));
 
         x = V(in, vss) - vin_ref;
         u = V(samp, vss) - vout_ref;
@@ -102,7 +123,10 @@ module scoria_buffer_va(in, samp, trim3, trim2, trim1, trim0, vdd, vss);
         // input charge, cin(x) dV(in)/dt
         I(in, vss) <+ cin * ddt(V(in, vss));
 
-        // pole, tau(u) dV(samp)/dt = y(x) - V(samp)
-        I(samp, vss) <+ gout * (V(samp, vss) - target + tau * ddt(V(samp, vss)));
+        // pole, tau(u) dV(samp)/dt = y(x) - V(samp) while connected
+        // Only the conductance falls with en low. The charge term stays, so samp holds
+        // its level, with gout_off as its leakage towards y(x).
+        I(samp, vss) <+ (gout_off + (gout - gout_off) * weight) * (V(samp, vss) - target)
+                      + gout * tau * ddt(V(samp, vss));
     end
 endmodule

@@ -3,6 +3,7 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,10 @@ from scoria.model_fit import (CodeFit, ModelFitError, ModelParameters, fit_code,
 from scoria.thd import harmonics, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model import POWER_DOWN  # noqa: E402
+
 FREQUENCY = 10e6
 OMEGA = 2 * math.pi * FREQUENCY
 VIN_REF = 0.25
@@ -222,9 +227,16 @@ def planted_parameters():
 def test_card_names_match_the_verilog_a_parameters():
     declared = set(re.findall(r"parameter\s+real\s+(\w+)",
                               (ROOT / "model" / "scoria_buffer.va").read_text()))
-    written = set(planted_parameters().values())
+    card = planted_parameters().card("planted", ["planted card"], constants=POWER_DOWN)
+    written = set(re.findall(r"^\+ (\w+)=", card, re.MULTILINE))
     assert written <= declared
     assert declared - written == {"bit_width", "gout"}
+
+
+def test_card_carries_the_power_down_constants():
+    card = planted_parameters().card("planted", ["planted card"], constants=POWER_DOWN)
+    for name, value in POWER_DOWN.items():
+        assert f"+ {name}={value:.10e}" in card.splitlines()
 
 
 def test_linear_input_card_holds_the_capacitance():
@@ -259,10 +271,10 @@ pre_osdi {osdi}
 vdd vdd 0 dc 1.8
 vlow low 0 dc 0
 vsrc src 0 dc 0.25 sin(0.25 0.1 {FREQUENCY:.9g})
-npole src pole low vdd low vdd vdd 0 pole
+npole src pole low vdd low vdd vdd vdd 0 pole
 rsrc src in 2k
-ninput in input low vdd low vdd vdd 0 input
-ncurved src curved low vdd low vdd vdd 0 curved
+ninput in input low vdd low vdd vdd vdd 0 input
+ncurved src curved low vdd low vdd vdd vdd 0 curved
 .options method=gear reltol=1e-6
 .control
 tran {step:.9e} {11 / FREQUENCY:.9e} {3 / FREQUENCY:.9e} {step:.9e}
