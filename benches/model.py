@@ -57,7 +57,7 @@ SOURCE_STATEMENTS = ("vdd", "vtrim3", "vtrim2", "vtrim1", "vtrim0",
 # output follows about 3.0 us after the reference arrives. Refit it from the
 # extracted macro's wakeup figure. sleep_time and gout_off are chosen rather than
 # measured: en low disconnects the output within tens of nanoseconds, and 1 nS
-# holds samp for about 450 us.
+# against the model's gout tau on samp, about 0.4 pF, holds it for some 400 us.
 POWER_DOWN = {"wake_time": 3.0e-6, "sleep_time": 20e-9, "gout_off": 1e-9}
 
 
