@@ -80,8 +80,9 @@ flow:
 	env -u SIGNOFF_DIR $(PYTHON) benches/flow.py
 
 # macro layout from the Magic scripts, in batch, into build/layout
-# The array, core, bias and buffer are drawn in that order, and the LEF
-# abstract is written from the buffer's GDS.
+# The array, core, bias and buffer are drawn in that order. The LEF abstract
+# is written from the buffer's .mag, whose port labels carry the direction
+# and use that GDS labels lose.
 LAYOUT_FILES := scoria_core.gds scoria_bias.mag scoria_buffer.gds scoria_buffer.lef
 layout:
 	@rm -f $(addprefix build/layout/,$(LAYOUT_FILES))
@@ -96,7 +97,7 @@ layout:
 		$$magic layout/$$script.tcl </dev/null; \
 	done; \
 	echo "== LEF abstract of scoria_buffer"; \
-	printf '%s\n' "gds read scoria_buffer.gds" "load scoria_buffer" "select top cell" \
+	printf '%s\n' "load scoria_buffer" "select top cell" \
 		"lef write scoria_buffer -hide" "quit -noprompt" > build/layout/scoria_buffer_lef.tcl; \
 	(cd build/layout && $$magic scoria_buffer_lef.tcl </dev/null)
 	@for file in $(LAYOUT_FILES); do \

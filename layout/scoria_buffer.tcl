@@ -68,27 +68,27 @@ rect m3 [expr {$core_x2 - 1.0}] $core_y1 [expr {[column_x 3] - $plate_margin + 0
 lassign [pin_centre in] x y
 stack $x $y 1 4
 rect m4 $macro_left [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-pin in m4 $macro_left [expr {$y - 0.2}] [expr {$macro_left + 0.6}] [expr {$y + 0.2}] 1
+pin in m4 $macro_left [expr {$y - 0.2}] [expr {$macro_left + 0.6}] [expr {$y + 0.2}] 1 input analog
 lassign [pin_centre out] x y
 via3 $x $y
 rect m4 $macro_left [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-pin out m4 $macro_left [expr {$y - 0.2}] [expr {$macro_left + 0.6}] [expr {$y + 0.2}] 2
+pin out m4 $macro_left [expr {$y - 0.2}] [expr {$macro_left + 0.6}] [expr {$y + 0.2}] 2 output analog
 
 # iref on the bias track at the bottom edge
 set x [expr {[island_x 1] + $island_pitch / 2.0 + 3.0}]
-pin iref m2 $x $core_y1 [expr {$x + 0.6}] [expr {$core_y1 + 0.3}] 3
+pin iref m2 $x $core_y1 [expr {$x + 0.6}] [expr {$core_y1 + 0.3}] 3 input analog
 
 # Trim pins where the core's leave its bottom edge
 foreach {name index} {trim3 4 trim2 5 trim1 6 trim0 7} {
     lassign [dict get $core_pins $name] layer x1 y1 x2 y2
-    pin $name $layer $x1 $core_y1 $x2 [expr {$core_y1 + 0.6}] $index
+    pin $name $layer $x1 $core_y1 $x2 [expr {$core_y1 + 0.6}] $index input signal
 }
 
 # Supply pins on the plates, vdd at the top edge and vss at the bottom
 set x [column_x 0]
-pin vdd m3 $x [expr {$macro_top - 0.6}] [expr {$x + 2.0}] $macro_top 8
+pin vdd m3 $x [expr {$macro_top - 0.6}] [expr {$x + 2.0}] $macro_top 8 bidirectional power
 set x [expr {[column_x 4] + 10.0}]
-pin vss m3 $x $core_y1 [expr {$x + 2.0}] [expr {$core_y1 + 0.6}] 9
+pin vss m3 $x $core_y1 [expr {$x + 2.0}] [expr {$core_y1 + 0.6}] 9 bidirectional ground
 
 # Write the top cell and the GDS of the whole macro
 select clear

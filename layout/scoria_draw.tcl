@@ -29,12 +29,17 @@ proc via2 {x y} {via_at $x $y 0.14 sky130::via2_draw}
 proc via3 {x y} {via_at $x $y 0.16 sky130::via3_draw}
 proc via4 {x y} {via_at $x $y 0.59 sky130::via4_draw}
 
-# Labelled rectangle, a port when index is above 0
-proc pin {name layer x1 y1 x2 y2 {index 0}} {
+# Labelled rectangle, a port when index is above 0, with the direction and
+# use that the LEF abstract gives it
+proc pin {name layer x1 y1 x2 y2 {index 0} {direction {}} {use {}}} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     if {$index > 0} {
         port make $index
+    }
+    if {$direction ne {}} {
+        port class $direction
+        port use $use
     }
     puts [format "%-5s %-20s %-6s x %8.3f to %8.3f um, y %8.3f to %8.3f um" \
         [expr {$index > 0 ? "pin" : "label"}] $name $layer $x1 $x2 $y1 $y2]
