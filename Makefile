@@ -80,10 +80,10 @@ flow:
 	env -u SIGNOFF_DIR $(PYTHON) benches/flow.py
 
 # macro layout from the Magic scripts, in batch, into build/layout
-# The array, core, bias and buffer are drawn in that order. The LEF abstract
-# is written from the buffer's .mag, whose port labels carry the direction
-# and use that GDS labels lose.
-LAYOUT_FILES := scoria_core.gds scoria_bias.mag scoria_buffer.gds scoria_buffer.lef
+# The array, core, bias, start-up block and buffer are drawn in that order.
+# The LEF abstract is written from the buffer's .mag, whose port labels carry
+# the direction and use that GDS labels lose.
+LAYOUT_FILES := scoria_core.gds scoria_bias.mag scoria_start.mag scoria_buffer.gds scoria_buffer.lef
 layout:
 	@rm -f $(addprefix build/layout/,$(LAYOUT_FILES))
 	@set -e; magic="magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc"; \
@@ -92,7 +92,7 @@ layout:
 		rm -f build/layout/scoria_pmos_array.mag build/layout/scoria_pmos_array.gds; \
 		$$magic layout/scoria_pmos_array.tcl </dev/null; \
 	fi; \
-	for script in scoria_core scoria_bias scoria_buffer; do \
+	for script in scoria_core scoria_bias scoria_start scoria_buffer; do \
 		echo "== layout/$$script.tcl"; \
 		$$magic layout/$$script.tcl </dev/null; \
 	done; \

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] scoria_floorplan.tcl]
 # Top cell, drawn afresh
 file delete -force scoria_buffer.mag
 load scoria_buffer -silent
-foreach {cell instance} {scoria_core xcore scoria_bias xbias} {
+foreach {cell instance} {scoria_core xcore scoria_bias xbias scoria_start xstart} {
     if {![file exists [file join $layout_dir $cell.mag]]} {
         puts stderr "error: $cell.mag is missing, run layout/$cell.tcl first"
         exit 1
@@ -84,11 +84,15 @@ foreach {name index} {trim3 4 trim2 5 trim1 6 trim0 7} {
     pin $name $layer $x1 $core_y1 $x2 [expr {$core_y1 + 0.6}] $index input signal
 }
 
+# en at the top edge, where the start cell's link ends
+lassign [dict get [read_labels [file join $layout_dir scoria_start.mag]] en] layer x1 y1 x2 y2
+pin en m2 $x1 $y1 $x2 $y2 8 input signal
+
 # Supply pins on the plates, vdd at the top edge and vss at the bottom
 set x [column_x 0]
-pin vdd m3 $x [expr {$macro_top - 0.6}] [expr {$x + 2.0}] $macro_top 8 bidirectional power
+pin vdd m3 $x [expr {$macro_top - 0.6}] [expr {$x + 2.0}] $macro_top 9 bidirectional power
 set x [expr {[column_x 4] + 10.0}]
-pin vss m3 $x $core_y1 [expr {$x + 2.0}] [expr {$core_y1 + 0.6}] 9 bidirectional ground
+pin vss m3 $x $core_y1 [expr {$x + 2.0}] [expr {$core_y1 + 0.6}] 10 bidirectional ground
 
 # Write the top cell and the GDS of the whole macro
 select clear
