@@ -428,9 +428,9 @@ set street_iref_x [expr {$strip_x + 0.7}]
 # are chosen so that the verticals that meet in the gate channel carry one
 # net or stand 0.5 um apart.
 set unit {
-    en_n_n/en_n_p ^en_n/^en_n -/^en en_buf_n/en_buf_p ^en_buf/^en_buf
-    iref_off/load_on ^iref/^iref load_n_on/vbp_off ^vbp_diode/^vbp_diode
-    load_n_cut/- -/load_cut ^vss/^vss -/^vdd
+    en_n_n/en_n_p ^en_n/^en_n -/^en en_buf_n/en_buf_p ^en_buf/^en_buf iref_off/-
+    -/load_on ^iref/^iref load_n_on/- -/vbp_off ^vbp_diode/^vbp_diode load_n_cut/-
+    -/load_cut ^vss/^vss -/^vdd
     |
     -/@en:15.7 present_n/present_p ^present/^present absent_n/absent_p
     ^vbn_absent/^vbn_absent timer_reset/- -/timer_on timeout_b_n/timeout_b_p
