@@ -113,7 +113,8 @@ proc fet {name x y side} {
 
 # Kit transistor in its guard ring, the ring's lower-left corner at (x, y)
 # Neighbouring rings placed one ring width apart merge. Returns the ring
-# corners, the drain, gate and source x and the diffusion's bottom and top.
+# corners, the drain, gate and source x, the diffusion's bottom and top and
+# the gate pad's height.
 proc island {name x y side {options {}}} {
     set kind [device_get $name kind]
     set kit [dict get $::kits $kind]
@@ -251,10 +252,12 @@ foreach name {mirror_n_out mirror_n_in} options {{viagl 100} {viagr 100}} {
 }
 
 # Place the vbn comparator's NMOS pair in the corner, right of the row U3
-# square of column 4 and above square S
+# square of column 4 and above square S, with room for the vbp and vbn
+# drops between
+set s_top [square_s_top]
 set x [expr {[column_x 4] + $square + 0.17}]
 foreach name {sense_n_line sense_n_diode} options {{} {viagb 100}} {
-    dict set cells $name [island $name $x 135.0 down $options]
+    dict set cells $name [island $name $x [expr {$s_top + 2.44}] down $options]
     set x [cell_get $name x2]
 }
 
@@ -381,7 +384,6 @@ stub_via [cell_get sense_n_line drain] $y
 hline m2 $y $x [cell_get sense_n_line drain]
 vline m2 $x [cell_get mirror_n_in pad] $y
 via1 $x [cell_get mirror_n_in pad]
-set s_top [square_s_top]
 set x [expr {[cell_get sense_n_diode x2] - 7.8}]
 rect m3 [expr {$x - 0.3}] [expr {$s_top - 0.1}] [expr {$x + 0.3}] [expr {$s_top + 0.7}]
 via2 $x [expr {$s_top + 0.4}]
