@@ -17,25 +17,36 @@ PERIODS = 8
 EN_RISE = 0.2e-6
 # the bypass gate in the settled run, as a share of vdd, above which a bypass is closed
 HOLD_LIMIT = 0.1
+# the bypass gate's column, as the schematic and the flat extracted macro name it
+HOLD_COLUMNS = ("v(xdut.xstart.hold)", "v(xdut.xstart_hold)")
+
+
+def read_run(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Time, samp and the bypass gate of one run."""
+    time, columns = read_wrdata(path)
+    names = [name for name in HOLD_COLUMNS if name in columns]
+    if "v(samp)" not in columns or len(names) != 1:
+        raise ValueError(f"{path}: expected v(samp) and one of {', '.join(HOLD_COLUMNS)}, "
+                         f"found {' '.join(columns)}")
+    return time, columns["v(samp)"], columns[names[0]]
 
 
 def measure(folder: Path, vdd: float) -> dict[str, float]:
     # settled value, with every bypass open
-    time, columns = read_wrdata(folder / "settled.txt", ["v(samp)", "v(xdut.xstart.hold)"])
-    settled_hold = float(max(abs(columns["v(xdut.xstart.hold)"])))
+    time, samp, hold = read_run(folder / "settled.txt")
+    settled_hold = float(max(abs(hold)))
     if settled_hold > HOLD_LIMIT * vdd:
         raise ValueError(f"a bypass is closed in the settled run (bypass gate up to "
                          f"{settled_hold:.3f} V), so it gives no settled value")
-    settled = harmonics(time, columns["v(samp)"], FREQ, PERIODS, source=folder / "settled.txt")
+    settled = harmonics(time, samp, FREQ, PERIODS, source=folder / "settled.txt")
 
     # THD window by window after en rises, and the time the bypasses open
-    time, columns = read_wrdata(folder / "wake.txt", ["v(samp)", "v(xdut.xstart.hold)"])
-    hold = columns["v(xdut.xstart.hold)"]
+    time, samp, hold = read_run(folder / "wake.txt")
     closed = np.flatnonzero(hold > vdd / 2)
     if len(closed) == 0 or closed[-1] == len(hold) - 1:
         raise ValueError("the bypasses do not open in the wake-up run")
     released = time[closed[-1] + 1] - EN_RISE
-    windows = window_thd(time, columns["v(samp)"], FREQ, PERIODS, EN_RISE,
+    windows = window_thd(time, samp, FREQ, PERIODS, EN_RISE,
                          source=folder / "wake.txt")
     for end, thd in windows:
         print(f"wakeup_post: window ending {(end - EN_RISE) * 1e6:5.2f} us after en: "

@@ -7,11 +7,19 @@ from pathlib import Path
 import matplotlib
 import matplotlib.ticker
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from scoria.thd import WaveformError, harmonics  # noqa: E402
+from scoria.wakeup import window_thd  # noqa: E402
+from wakeup_post import EN_RISE, FREQ, PERIODS, read_run  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 RUN = Path("build/signoff/scoria_buffer/spec/trim")
 AC_RUN = Path("build/signoff/scoria_buffer/spec/ac")
+WAKE_RUN = Path("build/signoff/scoria_buffer/spec/wakeup")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 FREQUENCIES = (2, 10, 20, 50)
 RESULT = re.compile(r"^trim: code\s+(\d+) at (\d+) MHz: THD (\S+) dB on samp")
@@ -57,6 +65,20 @@ def response(corner: str) -> tuple[list[float], list[float]]:
     if len(frequencies) < 100:
         raise SystemExit(f"plots: {path} holds only {len(frequencies)} points")
     return frequencies, levels
+
+
+def wake(corner: str) -> tuple[list[float], list[float]]:
+    """Time after en and THD less its settled value, window by window."""
+    folder = WAKE_RUN / corner
+    try:
+        time, samp, _ = read_run(folder / "settled.txt")
+        settled = harmonics(time, samp, FREQ, PERIODS).thd_db
+        time, samp, _ = read_run(folder / "wake.txt")
+        windows = window_thd(time, samp, FREQ, PERIODS, EN_RISE)
+    except (ValueError, WaveformError) as error:
+        raise SystemExit(f"plots: {folder}: {error}, run signoff first") from None
+    return ([(end - EN_RISE) * 1e6 for end, _ in windows],
+            [thd - settled for _, thd in windows])
 
 
 def main() -> int:
@@ -110,6 +132,23 @@ def main() -> int:
     axis.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig("doc/ac_response.png")
+
+    # plot THD window by window after en rises
+    print("plots: doc/wakeup.png", file=sys.stderr)
+    fig, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for corner in CORNERS:
+        times, offsets = wake(corner)
+        axis.step(times, offsets, where="pre", label=corner)
+    axis.axhspan(-1, 1, color="green", alpha=0.15, label="within 1 dB")
+    axis.axvline(5, color="gray", linewidth=0.8, linestyle=":", label="reference arrives")
+    axis.axvline(10, color="black", linewidth=0.8, linestyle="--", label="limit")
+    axis.set_ylim(-5, 30)
+    axis.set_xlabel("end of the 8-period window after en rises (us)")
+    axis.set_ylabel("THD on samp against settled (dB)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig("doc/wakeup.png")
 
     # print the recorded sweeps for the datasheet
     print("| Code | " + " | ".join(CORNERS) + " |")

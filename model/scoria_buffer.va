@@ -17,10 +17,9 @@ module scoria_buffer_va(in, samp, trim3, trim2, trim1, trim0, en, vdd, vss);
 
     // power-down
     // wake_time runs from en rising, with the reference present, until the output
-    // follows again. The 3.0 us is the wakeup bench at tt on the schematic (8.0 us
-    // from en, less the 5 us by which the reference trails en there), to be refitted
-    // once the extracted macro gives its own figure.
-    parameter real wake_time = 3.0e-6 from (0:inf);
+    // follows again. The 3.8 us is the wakeup bench at tt on the extracted macro
+    // (8.8 us from en, less the 5 us by which the reference trails en there).
+    parameter real wake_time = 3.8e-6 from (0:inf);
     parameter real sleep_time = 20e-9 from (0:inf);
     parameter real gout_off = 1e-9 from (0:inf);
 
