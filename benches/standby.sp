@@ -7,8 +7,9 @@ scoria buffer supply current in power-down
 vdd vdd 0 {vdd}
 iref vdd iref dc 0
 
-* en low through 1 kOhm, trim pins at code 8
-ven en_drive 0 dc 0
+* en low through 1 kOhm (high for the last case), trim pins at code 8
+.param en_level=0
+ven en_drive 0 dc {en_level*vdd}
 ren en_drive en 1k
 .param code=8
 vtrim3 trim3_drive 0 dc {vdd}
@@ -83,6 +84,24 @@ foreach case 1 2 3 4
   end
 end
 echo "standby_ua = $&standby_ua"
+
+* With en high and the reference still off, the fast start holds both lines
+* at their pre-charge levels and the followers run at a fraction of their
+* currents. This is printed, not held.
+alterparam en_level=1
+alterparam level=0.25
+alterparam swing=0
+reset
+tran 2n 3.5u 0 2n
+let supply = -i(vdd)
+let waiting_a = -1
+meas tran waiting_a avg supply from=3u to=3.5u
+if waiting_a lt 0
+  echo "Error: the measure of the waiting case failed"
+  quit 1
+end
+let waiting_ua = waiting_a * 1e6
+echo "waiting_ua = $&waiting_ua"
 quit
 .endc
 
