@@ -45,10 +45,12 @@ LEVELS = ["v(done_level)"] + [f"v(trim{bit}_level)" for bit in (3, 2, 1, 0)]
 # The product's dwell and code wait. The power-up wait is short, because the
 # model and the planted source have no bias lines to settle; the product's
 # 1024 clocks are held against the transistors' settling by the settle bench.
+# The clock and the levels have 2.5 ns edges, under a quarter clock, because
+# sharper edges cut the time step at every sample, as in the start-up bench.
 PRODUCT = cosim.Settings(dwell_log2=14, code_wait=256, power_up_wait=256, dither_seed=1,
-                         tail_clocks=512)
+                         tail_clocks=512, edge=2.5e-9)
 SEQUENCE = cosim.Settings(dwell_log2=9, code_wait=96, power_up_wait=256, dither_seed=1,
-                          tail_clocks=512)
+                          tail_clocks=512, edge=2.5e-9)
 
 # Planted stimulus, at about the model's mean and fundamental on samp at tt
 PLANTED_LEVEL = 0.44

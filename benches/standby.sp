@@ -38,7 +38,7 @@ xr_mn1 vdd_mn1 r_p r_out 0 sky130_fd_pr__nfet_01v8_lvt w=320 l=0.6 nf=40 ad=46.4
 .control
 set num_threads=1
 
-* The current is averaged over 5 tone periods after 3 us, by when out has
+* The current is averaged over 5 tone periods after 2 us, by when out has
 * followed the tone's crests and only leakage is left.
 let standby_ua = 0
 foreach case 1 2 3 4
@@ -56,7 +56,7 @@ foreach case 1 2 3 4
     alterparam swing=0.2
   end
   reset
-  tran 2n 3.5u 0 2n
+  tran 2n 2.5u 0 2n
   let supply = -i(vdd)
   let mn1 = -i(vr_mn1)
   let p_level = v(xdut.xcore.p)
@@ -65,10 +65,10 @@ foreach case 1 2 3 4
   * A failed meas keeps the old value, so each result starts out of range.
   let case_a = -1
   let case_p_v = -1
-  meas tran case_a avg supply from=3u to=3.5u
-  meas tran case_mn1_a avg mn1 from=3u to=3.5u
-  meas tran case_p_v avg p_level from=3u to=3.5u
-  meas tran case_out_v avg out_level from=3u to=3.5u
+  meas tran case_a avg supply from=2u to=2.5u
+  meas tran case_mn1_a avg mn1 from=2u to=2.5u
+  meas tran case_p_v avg p_level from=2u to=2.5u
+  meas tran case_out_v avg out_level from=2u to=2.5u
   if (case_a lt -1n) or (case_p_v lt 0)
     echo "Error: the measures of case $case failed"
     quit 1
@@ -92,10 +92,10 @@ alterparam en_level=1
 alterparam level=0.25
 alterparam swing=0
 reset
-tran 2n 3.5u 0 2n
+tran 2n 2.5u 0 2n
 let supply = -i(vdd)
 let waiting_a = -1
-meas tran waiting_a avg supply from=3u to=3.5u
+meas tran waiting_a avg supply from=2u to=2.5u
 if waiting_a lt 0
   echo "Error: the measure of the waiting case failed"
   quit 1

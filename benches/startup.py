@@ -15,23 +15,25 @@ from scoria.search_metric import RESOLUTION_SEEDS, dither_spread, waveform_from 
 from scoria.thd import Harmonics, best_code, read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
-# The dwell is 64 times shorter than the product's 16384 samples, so a 10-bit
-# converter's quantization noise would rank the codes 8 times worse than the
-# product's search does, which at HD2 near -60 dB is about 4 dB. The bench's
-# converter quantizes at 16 bits, with the logic built for it, so that the
-# ranking is set by the circuit and the logic; the shares below say how a 10-bit
-# converter would fare at this dwell and at the product's.
-# The tone is 33/256 of the clock rather than the product's 65/512, so that a
-# dwell of 256 samples still holds every phase. That halves the transistor run
-# on the extracted macro (design notes, "Start-up bench on the macro").
-SETTINGS = replace(cosim.STARTUP, sample_bits=16, code_wait=128, phase_bits=8, tone_step=33,
-                   dwell_log2=8, wake_wait=512)
+# The dwell is 128 times shorter than the product's 16384 samples, so a 10-bit
+# converter's quantization noise would rank the codes about 11 times worse than
+# the product's search does. The bench's converter quantizes at 16 bits, with
+# the logic built for it, so that the ranking is set by the circuit and the
+# logic; the shares below say how a 10-bit converter would fare at this dwell
+# and at the product's.
+# The tone is 17/128 of the clock rather than the product's 65/512, so that a
+# dwell of 128 samples still holds every phase, and the code wait is 96 clocks,
+# just above the 94 that the squaring of 23-bit sums needs. The clock and the
+# levels have 2.5 ns edges, under a quarter clock, because sharper edges cut
+# the time step at every sample (design notes, "Start-up bench on the macro").
+SETTINGS = replace(cosim.STARTUP, sample_bits=16, code_wait=96, phase_bits=7, tone_step=17,
+                   dwell_log2=7, wake_wait=384, edge=2.5e-9)
 # One power-down in mid-search: en falls halfway through this code's dwell and
 # stays low for EN_LOW, and the reference follows en. The logic's wake wait
-# of 512 clocks (6.4 us) covers the macro's wake-up with the reference
+# of 384 clocks (4.8 us) covers the macro's wake-up with the reference
 # arriving with en.
 PAUSE_CODE = 7
-EN_LOW = 2e-6
+EN_LOW = 1e-6
 COMMON_MODE = 0.25
 AMPLITUDE = 0.2
 # transient step limit, which is the output grid too, in points a tone period

@@ -39,14 +39,14 @@ set wr_vecnames
 
 * settled reference, 3 periods to settle and 8 recorded, with the bypass
 * gate beside it, which must sit low (bypasses open)
-tran 0.390625n 1.1u 0.3u 0.390625n
+tran 0.78125n 1.1u 0.3u 0.78125n
 linearize v(samp) v(xdut.xstart.hold)
 wrdata settled.txt v(samp) v(xdut.xstart.hold)
 
-* wake-up, 14 us at 256 points a tone period
+* wake-up, 13 us at 128 points a tone period
 alterparam on=0
 reset
-tran 0.390625n 14.2u 0 0.390625n
+tran 0.78125n 13u 0 0.78125n
 linearize v(samp) v(xdut.xstart.hold)
 wrdata wake.txt v(samp) v(xdut.xstart.hold)
 quit

@@ -44,6 +44,13 @@ xboost_p vbp_diode vbp_short vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1
 xready_n_reset vbn_ready vbn_absent vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xbusy_p_reset vbp_busy present vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* sense outputs parked at ready once released
+* The cut senses would leave them floating into the inverters' thresholds.
+* They are parked at the level that they already hold at release, so that
+* the sense devices stay saturated and move no gate charge into the lines.
+xready_n_park vbn_ready hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbusy_p_park vbp_busy release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
 * sense outputs to full swing
 xready_n_b_n vbn_ready_b vbn_ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xready_n_b_p vbn_ready_b vbn_ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

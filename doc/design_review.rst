@@ -145,25 +145,55 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - H1
      - With en low, grounding iref burns the chip's 10 uA reference, so the supply current in power-down is at least 10 uA at every corner.
      - high
-     - Not built yet, because the power-down mode comes after the macro. The plan turns the chip's reference off with the same en and counts the macro's vdd pin with the bench's reference off.
-     - None yet. Listed in signoff/pending (review_h1_reference_in_power_down).
+     - The chip's reference is turned off by the same en. The supply-current rows count the macro's vdd pin with the bench's reference off, and the datasheet says what flows if it stays on.
+     - Standby bench at every corner, with en low and the reference off, in at 0.05, 0.25 and 0.45 V and with the tone: rows standby_current_typical (1 uA at tt) and standby_current (5 uA), {H1_RUN}.
    * - H2
      - A power-down that breaks a search restarts it, and a restarted search runs through the whole sweep (3.8 to 9.7 dB off the held figure for 3.3 ms), so bursts shorter than a search never end one.
      - high
-     - Not built yet, because the power-down mode comes after the macro. The plan pauses the search and judges wake-up at a held code.
-     - None yet. Listed in signoff/pending (review_h2_search_across_power_down).
+     - A power-down pauses the search: a comparison in progress finishes, the dwell in progress is dropped, and after en rises the logic waits WAKE_WAIT clocks (1024, 12.8 us), clears its sums and dwells again on the same code. The best code, its metric, the code index and a held result survive. Wake-up is judged at a held code.
+     - The Icarus functional testbench pauses at clocks 40 and 200 of a wait, in mid-dwell and on a dwell's last clock, with the best code before, at and after the paused code and at code 0, and in bursts just shorter and just longer than one code; the planted fault search_pause_drops_comparison is caught there. The start-up bench carries one power-down in code 7's dwell at every corner ({H2_RUN}).
    * - H3
      - A fast start limited by the 10 uA reference leaves vbp 1.2 V away after a timed 3 us pulse at ss_cold, and the rest settles through the filter.
      - medium
-     - Not built yet, because the power-down mode comes after the macro. The plan ends the fast start on a sensed condition and sizes the filter from C x V / I.
-     - None yet. Listed in signoff/pending (review_h3_fast_start).
+     - The bypasses are released on a sensed condition, the charging current of each line below about 3% of its current, and both lines are pre-charged to near their levels as soon as en rises, so that the reference only charges the rest. The fast start starts from the reference being present, which the pre-charge's detector tells, as well as from en and the supply.
+     - Wake-up bench at every corner with the reference 5 us after en (row wakeup, 10 us), settle bench from the supply ramp (row bias_ready, 10 us), {H3_RUN}.
    * - H4
      - A power-down pull-up on the filtered side of vbp leaks 4 to 10 nA at ff_hot into about 1.7 MOhm, lifting vbp by 7 to 17 mV.
      - medium
-     - Not built yet, because the power-down mode comes after the macro. The plan puts every power-down switch on the diode side of its filter.
-     - None yet. Listed in signoff/pending (review_h4_switch_leakage).
+     - Every power-down switch sits on the diode side of its filter, and in power-down each filter discharges through its closed bypass.
+     - The bias block's current rows run with the power-down switches and the open bypasses in place. At ff_hot the source error moves from 2.792% to 2.800% and the sink error from 5.641% to 5.647% against the same bench without them (`signoff sim signoff/scoria_blocks.toml bias_check --corner ff_hot`, schematic, outside CI).
    * - H5
      - A bias fault planted in the schematic alone is hidden once the bias is drawn, because the power row simulates the extracted macro.
      - low
      - The reference diode fault patches the bias schematic and the bias layout script together, and its build redraws the macro.
      - Fault run of signoff/scoria_buffer.toml (bias_diode_half_unit, build ``make layout``), caught by the power row on the extracted macro: 2.87 mW against its limit of 2 mW (clean-clone CI run of revision 5788355).
+   * - J1
+     - The power-down rows as first planned (several wake-up runs a corner, each against a settled reference behind the filters' 35 to 42 us) would not fit in CI.
+     - high
+     - The wake-up bench takes its settled value from a transient started at the en-high operating point in the same deck, and its wake run covers 14 us. The supply current comes from short transients, the pause cases run in Icarus with planted metrics, and one en pulse rides in the start-up bench's existing run.
+     - {J1_RUN}
+   * - J2
+     - Pulling out to vss in power-down would turn M_N1 on, because p is then held by M_P1 alone at in plus a leakage V_SG: 30 to 60 uA at tt and up to 0.25 mA at ff_hot with in at 0.45 V.
+     - high
+     - out floats in power-down. Nothing in the macro pulls it.
+     - Standby bench, which prints V(p), out and the current of an M_N1 replica on the buffer's own p and out beside the supply current, with in at 0.05, 0.25 and 0.45 V and with the tone ({J2_RUN}).
+   * - J3
+     - A 1% sensed opening cannot be resolved by a pair of the macro's unit devices, whose spread is 2.5 to 3% (sigma), and a slow reference defeats a sense that trips too early.
+     - medium
+     - The senses compare current copies on each side of a bypass whose on-resistance carries the charging current, with 16/16 um NMOS and 12/12 um PMOS pairs and long mirrors, and trip near 3%. The release waits for both lines and for the reference, and a timer releases both bypasses at the latest about 3 to 4 us after the reference arrives. The datasheet states the slowest reference ramp that the wake-up row covers.
+     - Sense check in signoff/scoria_blocks.toml over 30 fixed seeds at tt (rows sense_trip_vbn and sense_trip_vbp, 1% to 5%), {J3_RUN}; ``make sense_stuck`` holds both senses at busy on a patched copy and runs the wake-up bench, in which the timer opens both bypasses and the wake-up row holds (design notes).
+   * - J4
+     - Resuming a paused search through its wait would score the dropped partial dwell as code k-1 and make it the best, and resuming straight into the dwell would lose code k-1's comparison if en fell during it.
+     - medium
+     - A comparison in progress finishes before the pause, and after the wake wait the logic clears its sums and dwells again on code k without a second comparison.
+     - Icarus functional testbench, pause at clock 40 of a wait with the best code just before the paused one (the planted fault search_pause_drops_comparison fails there), and the start-up bench's paused code, which dwells again 6.42 us after en rises with a wake wait of 512 clocks.
+   * - J5
+     - The macro had 205 um2 left under its 30,000 um2 row, and the power-down devices need about 400 um2.
+     - low
+     - The small devices sit under five MIM squares of the row above the core and the sense pairs and mirrors under three more, all leaving on metal2. The NMOS sense pair, 35 um wide with its ring, sits in the free corner at the top right, and the outline grew by 1.48 um to the right.
+     - Macro configuration (DRC, LVS, lef, macro_area): {J5_RUN}.
+   * - J6
+     - The LEF's pins carried no direction or use, and no grid can reach the supply pins from above, because metal4 is obstructed over the whole macro and vdd and vss are metal3 plates that meet only the left and bottom edges.
+     - medium
+     - Every pin now carries its DIRECTION and USE (vdd POWER, vss GROUND, in, out and iref ANALOG, the trims and en INPUT SIGNAL). Supply metal that a chip's grid reaches is not built yet. It comes with the stacked filter capacitors, which free the room for it.
+     - The lef check of the macro configuration reads the pins with their use. No grid check yet; listed in signoff/pending (review_j6_power_grid).

@@ -38,7 +38,9 @@ set devices {
     short_p_p      p   1    0.15 vbp_short    vbp_reached  vdd
     boost_p        n   0.42 0.5  vbp_diode    vbp_short    vss
     ready_n_reset  n   0.42 0.15 vbn_ready    vbn_absent   vss
+    ready_n_park   p   1    0.15 vbn_ready    hold         vdd
     busy_p_reset   p   1    0.15 vbp_busy     present      vdd
+    busy_p_park    n   0.42 0.15 vbp_busy     release      vss
     ready_n_b_n    n   0.42 0.15 vbn_ready_b  vbn_ready    vss
     ready_n_b_p    p   1    0.15 vbn_ready_b  vbn_ready    vdd
     ready_p_n      n   0.42 0.15 vbp_ready    vbp_busy     vss
@@ -452,7 +454,7 @@ set unit {
     |
     -/^@vbn_ready reach_p_load/release_keep+reach_p_reset ^vbp_reached/^vbp_reached
     bypass_n+gate_n+cut_n+bypass_p/- clamp_p/- clamp_p_cut+gate_p/- ^vbp/-
-    ^sense_gate_p/-
+    ^sense_gate_p/- -/ready_n_park busy_p_park/- ^vbp_busy/-
 }
 set unit_columns {0 1 2 3 4}
 set band_bottom [dict get $row_y U2]

@@ -447,7 +447,9 @@ def read_search(time: np.ndarray, trim_codes: np.ndarray, done: np.ndarray,
     wait = settings.code_wait * settings.period
     length = settings.dwell_samples * settings.period
     for segment in searching[start:start + len(CODES)]:
-        held = segment.stop - segment.start
+        # The last code runs on into a result of the same code, so it is
+        # timed to done.
+        held = min(segment.stop, finished) - segment.start
         if held < wait + length - settings.period:
             raise WaveformError(source, f"code {segment.code} is held for {held * 1e6:.3f} us, "
                                         f"under its wait and dwell")

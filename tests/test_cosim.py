@@ -326,6 +326,16 @@ def test_a_paused_code_is_read_at_its_last_dwell():
         assert stop - start == pytest.approx(SETTINGS.dwell_samples * SETTINGS.period)
 
 
+def test_a_last_code_that_is_the_result_is_read_at_its_dwell():
+    time, trim, done = synthetic_search(result=15)
+    search = cosim.read_search(time, trim, done, SETTINGS)
+    assert search.result == 15
+    length = (SETTINGS.code_wait + SETTINGS.dwell_samples) * SETTINGS.period
+    start, stop = search.dwells[15]
+    change = 40 * SETTINGS.period + 15 * length
+    assert start == pytest.approx(change + (SETTINGS.code_wait - 1) * SETTINGS.period)
+
+
 def test_a_pause_in_the_last_code_fails():
     time, trim, done = synthetic_search(paused=15, pause=3 * SETTINGS.code_wait)
     with pytest.raises(WaveformError, match="last code"):

@@ -15,9 +15,12 @@ The buffer is a cascade-complementary source follower (CCSF). A PMOS follower wh
            drain on vss)                       out <-----+---> switch ---> samp, 1 pF
                                                          |
   iref --> bias (one diode, filtered mirrors) -- vbn --> M_N2 (500 uA)
-                                                         |
-                                                        vss
+             |                                           |
+  en ----> power-down switches and fast start           vss
+           (bypass each filter until its line is up)
 ```
+
+With en low the bias lines are pulled to their rails on the diode side of each filter and the macro draws a few nanoamperes. When en rises, a fast start pre-charges both lines, holds a bypass across each filter until a sense reads the line's charging current below about 3% of its current, and then releases both filters together, so that the buffer is back within microseconds.
 
 ## Results
 
