@@ -4,7 +4,8 @@
 
 * vbn bypass across the filter resistor, closed while hold is high
 * Its on-resistance is the sense element, across which the charging current
-* of vbn drops, so it is kept near ten times the diode's 1/gm.
+* of vbn drops. It is kept at about twice the diode's 1/gm, because a larger
+* one slows the line's tail and a smaller one leaves too little to sense.
 xbypass_n iref hold vbn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * vbn sense, the line side mirrored against the diode side

@@ -20,6 +20,8 @@ LOGIC_SOURCES = (ROOT / "logic" / "rtl" / "scoria_trim_search.sv",
 WRAPPER = "scoria_trim_search_cosim"
 
 SAMPLE_BITS = 10
+# the converter samples this fraction of an edge into each falling clock edge
+SAMPLE_DELAY_EDGES = 0.01
 TRIM_BITS = 4
 CODES = range(2 ** TRIM_BITS)
 NOMINAL_CODE = 8
@@ -137,12 +139,17 @@ vclock clock 0 pulse(0 {{vdd}} {timing})
 def converter_lines(node: str, bits: int = SAMPLE_BITS) -> str:
     """Track-and-hold and quantizer of the given bits on node, with dither from the node dither.
 
-    The first hold samples node on the falling clock edge. The second takes that
-    sample with the dither while the clock is low and holds it while the clock is
-    high, so the bits move just after the falling edge and stand still across the
-    rising edge, where the logic registers them a bridge delay later. The holds
-    switch at three quarters and a quarter of the swing, so they are never on
-    together.
+    The first hold samples node at the start of the falling clock edge: it opens
+    within the first 20 mV of the fall, next to the edge's breakpoint, where
+    ngspice always places a time point. A hold that opened partway down the edge
+    sampled wherever the time steps fell across it, and with 2.5 ns edges that
+    moved the instant by tenths of a nanosecond, which on the tone's slope swamps
+    HD2 at 16 bits (design notes, "Converter holds that open partway down an
+    edge"). The second hold takes the sample with the dither while the clock is
+    low and holds it while the clock is high, so the bits move just after the
+    falling edge and stand still across the rising edge, where the logic
+    registers them a bridge delay later. It switches at a quarter of the swing,
+    so the two holds are never on together.
     """
     outputs = "\n".join(
         f"bsample{bit} sample{bit} 0 v={{vdd}}*(floor(v(code)/{2 ** bit})"
@@ -156,7 +163,7 @@ def converter_lines(node: str, bits: int = SAMPLE_BITS) -> str:
 .param lsb={{vdd/{2 ** bits}}}
 etrack track 0 {node} 0 1
 btrack track held
-+ i=(v(track)-v(held))*(1e-12+0.1/(1+exp(-100*(v(clock)-0.75*vdd))))
++ i=(v(track)-v(held))*(1e-12+0.1/(1+exp(-2000*(v(clock)-vdd+0.01))))
 cheld held 0 1f
 edithered dithered 0 vol='v(held)+lsb*v(dither)'
 bquantized dithered quantized

@@ -70,9 +70,9 @@ def waveform_from(result: Harmonics) -> Callable[[np.ndarray], np.ndarray]:
 
 
 def sample_times(start_clock: int, settings: cosim.Settings) -> np.ndarray:
-    """Converter sampling instants of one dwell, a quarter edge into each falling edge."""
+    """Converter sampling instants of one dwell, at the start of each falling edge."""
     clocks = start_clock + np.arange(settings.dwell_samples)
-    return clocks * settings.period + 0.25 * settings.edge
+    return clocks * settings.period + cosim.SAMPLE_DELAY_EDGES * settings.edge
 
 
 @dataclass(frozen=True)

@@ -3,12 +3,14 @@
 import math
 import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from scoria import cosim
+from scoria.search_metric import sample_times
 from scoria.thd import WaveformError, best_code, read_wrdata
 
 SETTINGS = cosim.Settings()
@@ -105,18 +107,21 @@ def test_deck_quantizer_matches_the_arithmetic(tmp_path, voltage, dither, expect
     assert codes[-1] == cosim.quantizer_code(voltage + dither * LSB, VDD)
 
 
-def test_deck_samples_on_the_falling_edge_and_holds_a_clock(tmp_path):
-    period = SETTINGS.period
-    # a ramp of 10 LSB a clock, read just before each rising edge
-    body = (f"vnode node 0 pwl(0 0.4 {20 * period:.6e} {0.4 + 200 * LSB:.9f})\n"
-            "vdither dither 0 dc 0.5\n" + cosim.clock_lines(SETTINGS)
+@pytest.mark.parametrize("edge", [0.2e-9, 2.5e-9])
+def test_deck_samples_at_the_start_of_the_falling_edge_and_holds_a_clock(tmp_path, edge):
+    settings = replace(SETTINGS, edge=edge)
+    period = settings.period
+    # A ramp of 40 LSB a clock, read just before each rising edge. A sample taken
+    # a quarter of a 2.5 ns edge late would read 2 LSB higher.
+    body = (f"vnode node 0 pwl(0 0.4 {20 * period:.6e} {0.4 + 800 * LSB:.9f})\n"
+            "vdither dither 0 dc 0.5\n" + cosim.clock_lines(settings)
             + cosim.converter_lines("node"))
     names = [f"v(sample{bit})" for bit in reversed(range(10))]
     time, columns = run_deck(tmp_path, body, 12 * period, names)
     codes = cosim.decode_levels([columns[name] for name in names], VDD)
     for clock in range(2, 11):
-        sampled = clock * period + SETTINGS.edge / 4
-        expected = cosim.quantizer_code(0.4 + 10 * LSB * sampled / period + 0.5 * LSB, VDD)
+        sampled = sample_times(clock, replace(settings, dwell_log2=settings.phase_bits))[0]
+        expected = cosim.quantizer_code(0.4 + 40 * LSB * sampled / period + 0.5 * LSB, VDD)
         for offset in (-3e-9, 0.0, 3e-9):
             index = np.argmin(np.abs(time - ((clock + 0.5) * period + offset)))
             assert codes[index] == expected, (clock, offset)

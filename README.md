@@ -57,13 +57,13 @@ CI runs on a machine with 8 cores here, and a later machine may have only 2. `ma
 
 ## Using it
 
-The IP is one drawn macro, scoria_buffer, of 187.955 by 158.200 um, whose top level is `.subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 vdd vss` in [circuits/scoria_buffer.spice](circuits/scoria_buffer.spice). `make layout` draws it and writes its GDS and LEF abstract into build/layout/. Its pins sit on metal at the macro's edge: in and out on metal4 at the left, iref on metal2 and trim3 to trim0 on metal3 at the bottom, and vdd and vss on the metal3 plates of the filter capacitors, as the datasheet's pin table gives. Feed 10 uA into iref, drive the trim pins to 0 or vdd, and keep the input at 0.25 V common mode. The trim code comes either from your own pins or from the start-up trim search, `scoria_trim_search` in [logic/rtl/scoria_trim_search.sv](logic/rtl/scoria_trim_search.sv), which runs on the converter's 80 MHz sample clock, reads its 10-bit samples of a calibration tone at 65/512 of the clock and keeps the code with the least second harmonic. A Verilog-A model of the buffer with its load, [model/scoria_buffer.va](model/scoria_buffer.va), takes the trim code as an input and is fitted at tt. The datasheet has the ports, the operating point at each corner, the recorded trim sweeps, the search's interface and timing, and the model's agreement.
+The IP is one drawn macro, scoria_buffer, of 189.435 by 158.200 um, whose top level is `.subckt scoria_buffer in out iref trim3 trim2 trim1 trim0 en vdd vss` in [circuits/scoria_buffer.spice](circuits/scoria_buffer.spice). `make layout` draws it and writes its GDS and LEF abstract into build/layout/. Its pins sit on metal at the macro's edge: in and out on metal4 at the left, iref on metal2 and trim3 to trim0 on metal3 at the bottom, en on metal2 at the top, and vdd and vss on the metal3 plates of the filter capacitors, as the datasheet's pin table gives; every pin of the LEF carries its DIRECTION and USE. Feed 10 uA into iref, drive the trim pins to 0 or vdd, hold en high, and keep the input at 0.25 V common mode. Take en low to power the buffer down (turn the chip's reference off with it), and high again to wake it; THD is back within 1 dB of its settled value within 10 us of en rising with the reference arriving 5 us after en. The trim code comes either from your own pins or from the start-up trim search, `scoria_trim_search` in [logic/rtl/scoria_trim_search.sv](logic/rtl/scoria_trim_search.sv), which runs on the converter's 80 MHz sample clock, reads its 10-bit samples of a calibration tone at 65/512 of the clock, keeps the code with the least second harmonic, and pauses across a power-down when it shares the buffer's en. A Verilog-A model of the buffer with its load, [model/scoria_buffer.va](model/scoria_buffer.va), takes the trim code and en as inputs and is fitted at tt. The datasheet has the ports, the power-down and wake-up, the operating point at each corner, the recorded trim sweeps, the search's interface and timing, and the model's agreement.
 
 ## Commands
 
 You need the tools of this machine kind on PATH: ngspice 45, Magic, KLayout and netgen, OpenVAF, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off command, which judges every row of the specification.
 
-- `make layout` runs the Magic scripts in layout/ (array, core, bias, then the scoria_buffer macro), writes the macro's GDS and its LEF abstract into build/layout/, and prints the macro's outline and area.
+- `make layout` runs the Magic scripts in layout/ (array, core, bias, the power-down and fast-start cell, then the scoria_buffer macro), writes the macro's GDS and its LEF abstract into build/layout/, and prints the macro's outline and area.
 - `make model` compiles the Verilog-A model with OpenVAF into build/model/, and `make model_params` refits its tt parameter card, model/scoria_buffer_tt.mod, from the model bench.
 - `make flow` runs the search logic through the OpenROAD flow by hand, into build/flow/.
 - `make` builds the layout and runs the analog benches of signoff/scoria_buffer.toml at the typical corner.
@@ -71,12 +71,12 @@ You need the tools of this machine kind on PATH: ngspice 45, Magic, KLayout and 
 
 | Configuration | What it judges |
 | --- | --- |
-| signoff/scoria_buffer.toml | every row of the specification, with the locked limits, on the extracted macro, the Verilog-A model and the search logic, and the project rows for headroom, the trim range, the start-up search and the power-up time |
+| signoff/scoria_buffer.toml | every row of the specification, with the locked limits, on the extracted macro, the Verilog-A model and the search logic, and the project rows for headroom, the trim range, the start-up search, the power-up time, the supply current in power-down and the wake-up |
 | signoff/scoria_macro.toml | the drawn macro, scoria_buffer: DRC, LVS, LEF, its area and its THD, and the planted layout faults |
-| signoff/scoria_blocks.toml | the trim DAC and the bias block on their own benches |
+| signoff/scoria_blocks.toml | the trim DAC, the bias block and the fast start's senses on their own benches, the senses' trip point over 30 fixed seeds |
 | signoff/scoria_crossing.toml | the extracted macro at slow N with fast P, 85 C and 1.7 V |
 
-`make crossings` runs the shortest benches at five more crossings of the specification's ranges, outside CI (see [doc/crossings.md](doc/crossings.md)). `make clean_current` compares trim codes 0, 1, 2, 4, 8 and 15 with the same current from M_P2 alone, `make balance` places a balance capacitor on p, and `make filter_study` runs the noise, settle and trim benches with 22, 9 and 6 filter squares a line, all outside CI. `make plots` and `make layout_png` redraw the datasheet's pictures, and `make rows` prints its table of rows, from the last run. CI runs `.ci/run`, which installs what it needs and calls `make test`.
+`make crossings` runs the shortest benches, the power-down and wake-up benches among them, at five more crossings of the specification's ranges, outside CI (see [doc/crossings.md](doc/crossings.md)). `make sense_stuck` holds both fast-start senses at busy on a patched copy and runs the wake-up bench there, outside CI, to show that the timer alone still releases the filters in time. `make clean_current` compares trim codes 0, 1, 2, 4, 8 and 15 with the same current from M_P2 alone, `make balance` places a balance capacitor on p, and `make filter_study` runs the noise, settle and trim benches with 22, 9 and 6 filter squares a line, all outside CI. `make plots` and `make layout_png` redraw the datasheet's pictures, and `make rows` prints its table of rows, from the last run. CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 

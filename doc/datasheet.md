@@ -18,6 +18,7 @@ Unless a line says otherwise, every figure here comes from the sign-off run of r
 | out | output | 0.44 V quiescent at tt and code 8, about 290 mVpp | drives the sampling switch and capacitor |
 | iref | input | 10 uA into the pin | reference current |
 | trim3 to trim0 | input | 0 or vdd | trim code, binary, trim3 is the MSB, code 8 is nominal |
+| en | input | 0 or vdd | power-down when low; the pin drives one minimum inverter (W = 0.42 and 1 um at L = 0.15 um) |
 | vdd | supply | 1.7 to 1.9 V | |
 | vss | ground | 0 V | p-substrate |
 
@@ -274,12 +275,13 @@ Noise comes from .noise and includes flicker. At tt the largest contributors on 
 
 ## Verilog-A model
 
-model/scoria_buffer.va (module scoria_buffer_va, ports in, samp, trim3 to trim0, vdd, vss) stands for the buffer with its sampling switch and capacitor, driven through the bench's 2 kOhm source. Its trim code comes from the pins, so a logic bench can step it. It reads as its equations:
+model/scoria_buffer.va (module scoria_buffer_va, ports in, samp, trim3 to trim0, en, vdd, vss) stands for the buffer with its sampling switch and capacitor, driven through the bench's 2 kOhm source. Its trim code comes from the pins, so a logic bench can step it. It reads as its equations:
 
 - x = V(in) - 0.25 V, and the settled output y(x) is a fifth-order polynomial in x;
 - u = V(samp) - 0.441 V, and the output's time constant tau(u) is a cubic in u, so the pole moves with the level;
 - the current into samp is gout (V(samp) - y + tau dV(samp)/dt), and the input draws the charge of a capacitance cin(x), quadratic in x;
 - each coefficient is a quadratic in the code, fitted at codes 0, 3, 6, 9, 12 and 15.
+- en sets the output conductance: with en low it falls to 1 nS, so that samp holds its charge as the floating out does, and after en rises an internal state charges towards 1 and the conductance returns steeply when the state crosses one half, wake_time after en (3.8 us, the wake-up bench's 8.8 us at tt on the extracted macro less the 5 us by which its reference trails en).
 
 The parameters come from the model bench at tt on the extracted macro. `make model_params` writes them to model/scoria_buffer_tt.mod, and the card was refitted on the extracted macro. The bench holds eleven input levels from 0 to 0.5 V in one transient for each fitted code and probes each with a 5 mV tone at 10 MHz, because in a tone the bias line vbn follows out and a DC sweep does not see that (Design notes, "Model fitted from DC sweeps and AC runs missed the transistors' HD2"). It then runs the model and the transistors at the same code and tone.
 

@@ -166,3 +166,15 @@ A timer that discharged a capacitor from vdd and released the bypasses through a
 ## Fast start: a release latch stuck halfway
 
 With the sense comparators' outputs driving the release latch's set stack directly, their ready levels (1.2 V for a high, 0.2 V for a low at tt) left the stack partly on against the latch's NMOS keeper, and the latch sat at 0.48 V until the timer set it. Each sense output now passes an inverter to full swing, and the latch is held low by a switch on reference-absent instead of a keeper, so that a partly-on stack has nothing to fight while the reference is absent and a fully-on stack sets it.
+
+## Fast start: floating sense outputs after release
+
+Once the senses were cut at release, their outputs floated into the inputs of the inverters that follow them. In scratch wake-ups at ff_hot, vbp's output drifted up to about 1 V within 10 us, and the supply current crept from 797 to 843 uA as the inverter began to conduct. Both outputs are now parked on a rail after release. The first parks pulled each output to its busy level, and pulling vbn's output low put the diode-side sense device into triode while its gate was still on iref: the gate charge it gave up pulled iref, and vbn through the bypass that was still closing, 0.24 mV low, and on the extracted macro at tt the THD window that held the release lay 1.2 dB off its settled value. The parks now hold each output at the level that it already holds at release (ready), so that the sense devices stay saturated and move no charge.
+
+## Start-up bench and CI time with the fast start
+
+The first clean-clone CI run with the fast start drawn (revision 8474be6) took 159 minutes of processor time against the 120 that CI allows, 49.6 minutes of wall time. The four start-up runs took 69.6 minutes of it: the en pulse lengthened each run from 79 to 90.6 us, and a simulated microsecond of the macro now costs more (10.6 s of processor time at tt, against 7.1 s for the macro without the fast start in the run that the note "Start-up bench on the macro" gives). A 12 us piece of the tt run took 127 s of processor time with the clock's 0.2 ns edges, 108 s with 1 ns edges and 97 s with 2.5 ns edges, because the holds of the bench's converter switch within a few tens of picoseconds of each edge and the time step follows them; a step limit of 3 ns instead of 1.5 ns saved nothing. The start-up bench now dwells 128 samples a code with a tone at 17/128 of the clock (10.625 MHz), waits 96 clocks after each code change (the squaring of its 23-bit sums needs 94), gives the clock and the levels 2.5 ns edges, holds en low for 1 us and waits 384 clocks after en rises, so that each corner simulates 54.4 us. At tt and ff_hot that took 494 and 500 s of processor time, against 987 to 1,104 s before. The logic bench's searches take the same 2.5 ns edges (its processor time fell from 16.6 to 12.9 minutes and its six checks still pass), the wake-up bench runs at 128 points a tone period (the release and wake-up times at the four corners came out as at 256 points), and the standby runs last 2.5 us.
+
+## Converter holds that open partway down an edge
+
+With the clock's edges at 2.5 ns, the clean-clone CI run of revision e06b427 ended the start-up search at ss_hot on code 3 against its own best dwell, code 0 (2.2 dB of HD2 lost), though the search's arithmetic put through the same dwells ends on code 0 with each of 200 other dither seeds. The first hold of the bench's converter opened at three quarters of the swing, about 0.6 ns into the falling edge and over about 0.4 ns of it, so the instant that it sampled followed wherever ngspice's time steps fell across that stretch. A few tenths of a nanosecond on the tone's slope of about 10 mV/ns is a few millivolts, against about 0.1 mV of HD2 there. One change at a time on a copy at ss_hot: 0.2 ns edges ended on code 0, a code wait of 128 clocks ended on code 2, the pause in code 12's dwell in place of code 7's ended on code 3, and 1 ns edges ended on code 1. The first hold now opens within the first 20 mV of the fall, next to the edge's breakpoint, where ngspice always places a time point. With 2.5 ns edges the search then ends on code 0 at ss_hot (512 s of processor time, against 540 s in the CI run) and on code 7 against its dwell's code 8 at tt, where 60% of 200 other dither seeds end within one code (start-up bench on the extracted macro, outside CI, three runs side by side). A cosimulation test reads a ramp of 40 LSB a clock with 0.2 ns and 2.5 ns edges and fails on the old hold. A dwell of 64 samples with the tone at 9/64 of the clock cut each corner by about 60 s but ended 3 codes from its own best dwell at tt, so the dwell stays at 128 samples.
