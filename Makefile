@@ -21,14 +21,16 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # whole sign-off run, every configuration in signoff/
-# Three jobs at a time, because eight runs side by side took about a third more
-# processor time each than the same runs with fewer beside them.
-SIGNOFF_JOBS ?= 3
+# Two runs side by side at most: one trim run at tt took 9.9 s of processor time
+# alone or beside one other, 11.5 s beside two, 12.7 s beside three and 19.2 s
+# beside seven, so two sign-off jobs, each bench keeping one ngspice run going.
+SIGNOFF_JOBS ?= 2
+SIGNOFF_BENCH_WORKERS ?= 1
 signoff: layout model
 	@set -e; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "== signoff run $$config"; \
-		signoff run -j $(SIGNOFF_JOBS) $$config; \
+		SCORIA_BENCH_WORKERS=$(SIGNOFF_BENCH_WORKERS) signoff run -j $(SIGNOFF_JOBS) $$config; \
 	done
 
 # shortest benches at the crossings of the ranges on the extracted macro, outside CI

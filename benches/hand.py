@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from scoria.bench import (BenchError, corner_label, existing, include_lines,  # noqa: E402
-                          inner_net, run_ngspice, setting, signoff_includes)
+                          inner_net, run_ngspice, setting, signoff_includes, workers)
 from scoria.hand import (BodyFit, HandError, cascade_terms, fit_body,  # noqa: E402
                          predict_optimum, read_columns, read_values, zero_crossing)
 from scoria.post import print_figures  # noqa: E402
@@ -245,10 +245,10 @@ def main() -> int:
         log(f"nominal point: in {nominal['in_level']:.4f} V, p {nominal['p_level']:.4f} V, "
             f"out {nominal['out_level']:.4f} V, vdd {vdd:.4f} V")
 
-        # sweep both devices and the buffer, two runs at a time
+        # sweep both devices and the buffer, WORKERS runs at a time unless set otherwise
         count = round(2 * SWEEP_SPAN / SWEEP_STEP)
         levels = NOMINAL_INPUT + SWEEP_STEP * (np.arange(count + 1) - count // 2)
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        with ThreadPoolExecutor(max_workers=workers(WORKERS)) as pool:
             devices = {key: pool.submit(device_sweep, device, nominal, header,
                                         work / f"device_{key}")
                        for key, device in DEVICES.items()}

@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import environment_statements  # noqa: E402
 from scoria import cosim, logic_sim  # noqa: E402
 from scoria.search_metric import RESOLUTION_SEEDS, dither_spread, waveform_from  # noqa: E402
-from scoria.bench import BenchError, existing, run_ngspice, setting  # noqa: E402
+from scoria.bench import BenchError, existing, run_ngspice, setting, workers  # noqa: E402
 from scoria.post import print_figures  # noqa: E402
 from scoria.thd import Harmonics, WaveformError, best_code, harmonics, read_wrdata  # noqa: E402
 
@@ -725,6 +725,7 @@ def main() -> int:
                    if name not in environment]
         if missing:
             raise BenchError(f"bench environment has no {', '.join(missing)}")
+        pool_size = workers(WORKERS)
         log(f"vdd {vdd} V, model card {card.name}, work in {work}")
     except (BenchError, ValueError, OSError) as error:
         log(str(error))
@@ -742,7 +743,7 @@ def main() -> int:
              planted_case("flat_curve", Curve(cosim.NOMINAL_CODE, PLANTED_HD2_DB, 0.0), False,
                           SEQUENCE),
              pins_then_search_case(), mode_change_case(), reset_case()]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=pool_size) as pool:
         curve_future = pool.submit(model_curve, work, header, model, trims, enable)
         futures = {case.name: pool.submit(attempt, lambda case=case: simulate(
                        case, work, header, model if case.stimulus is None else

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from scoria.bench import (BenchError, corner_label, existing, include_lines,  # noqa: E402
-                          buffer_view, run_ngspice, setting, signoff_includes)
+                          buffer_view, run_ngspice, setting, signoff_includes, workers)
 from scoria.model_fit import (CodeFit, ModelParameters, Step, fit_code,  # noqa: E402
                               read_steps, staircase)
 from scoria.post import print_figures  # noqa: E402
@@ -272,7 +272,7 @@ def main() -> int:
         log(f"{corner_label()}, {view}")
 
         # run block simulations and transistor tones side by side
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        with ThreadPoolExecutor(max_workers=workers(WORKERS)) as pool:
             block_runs = {code: pool.submit(probe_block, code, work / f"block_code{code:02d}",
                                             includes)
                           for code in FIT_CODES}
@@ -318,7 +318,7 @@ def main() -> int:
         environment = source_statements(ROOT / "benches" / "environment.inc")
         trim_code = best_code({code: tone.thd_db for code, tone in transistors.items()})
         compared = sorted({trim_code, *REPORTED_CODES})
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        with ThreadPoolExecutor(max_workers=workers(WORKERS)) as pool:
             full = pool.submit(simulate_model, list(CODES), work / "model",
                                model_deck(list(CODES), header, environment, card, name, osdi),
                                "model")

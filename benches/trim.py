@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from scoria.bench import (BenchError, corner_label, include_lines, run_ngspice,  # noqa: E402
-                          setting, signoff_includes)
+                          setting, signoff_includes, workers)
 from scoria.post import print_figures  # noqa: E402
 from scoria.thd import best_code, harmonics, read_wrdata  # noqa: E402
 
@@ -98,7 +98,7 @@ def simulate(code: int, freq: float, folder: Path, includes: list[Path]) -> Run:
 
 
 def sweep(jobs: list[tuple[int, float]], work: Path, includes: list[Path]) -> list[Run]:
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers(WORKERS)) as pool:
         futures = [pool.submit(simulate, code, freq,
                                work / f"code{code:02d}_{freq / 1e6:g}mhz", includes)
                    for code, freq in jobs]

@@ -25,6 +25,21 @@ def setting(name: str) -> str:
     return value
 
 
+def workers(default: int) -> int:
+    """ngspice runs that a bench keeps side by side: SCORIA_BENCH_WORKERS if set, else default.
+
+    On this machine a run's processor time grows once more than two runs share
+    it (about 16% more with three and 28% with four), so the whole sign-off
+    sets one worker a bench and two sign-off jobs (README, CI).
+    """
+    value = os.environ.get("SCORIA_BENCH_WORKERS")
+    if value is None:
+        return default
+    if not value.isdigit() or int(value) < 1:
+        raise BenchError(f"SCORIA_BENCH_WORKERS is '{value}', not a whole number of at least 1")
+    return int(value)
+
+
 def existing(path: Path, what: str) -> Path:
     if not path.is_file():
         raise BenchError(f"{what} {path} not found")

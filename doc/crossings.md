@@ -31,3 +31,17 @@ Slow N with fast P, hot and at 1.7 V, is the crossing where a block stops workin
 Two more crossings miss the 0.1 V rule at one end of the code range, though THD after trim meets the specification at both. Fast and hot at 1.7 V leaves M_N2 0.092 V at the trough at code 0, the code that is furthest from its best code (15). Fast N with slow P, cold, leaves the DAC's unit sources 0.080 V at the crest at code 15, the code furthest from its best code (0), and there the conducting cascode switches are 0.138 V into triode. Both are listed in signoff/pending.
 
 The 50 MHz stretch row (-45 dB) is met at every crossing, by 0.3 dB at fast_n_slow_p (-45.3 dB). It gates nothing.
+
+## Power-down and wake-up
+
+The power-down benches at the same five crossings come from the crossings configuration's wakeup, standby and settle benches on the extracted macro at revision 6aa1f12 (`signoff sim benches/crossings/scoria_crossings.toml wakeup standby settle` with the five crossings, outside CI), which draws the power-down switches and the fast start as signed off. Wake-up is en rising to THD within 1 dB of its settled value at code 8 with the reference 5 us after en (limit 10 us), release the time after en at which the fast start opens both bypasses, standby the current into vdd with en low and the reference off, worst of the input levels and the tone (limits 1 uA at tt and 5 uA at every corner), waiting the current with en high and no reference, and power-up the settle bench's time for the slowest of vbp, vbn and vcas to stay within 1 mV after the supply rises (limit 10 us).
+
+| Crossing | Wake-up | Release | Standby | Waiting | Power-up (vbp / vbn / vcas) |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold_rc_low | 7.2 us | 7.47 us | 0.0032 uA | 250 uA | 14.5 us (14.5 / 3.2 / 4.4) |
+| ff_hot_low_supply | 8.0 us | 7.81 us | 0.273 uA | 356 uA | 5.7 us (3.3 / 2.7 / 5.7) |
+| ff_hot_rc_high | 8.0 us | 7.84 us | 0.401 uA | 497 uA | 6.0 us (4.1 / 2.6 / 6.0) |
+| slow_n_fast_p | 8.0 us | 8.85 us | 0.156 uA | 345 uA | 59.3 us (59.3 / 4.8 / 7.1) |
+| fast_n_slow_p | 6.4 us | 7.23 us | 0.0032 uA | 281 uA | 25.5 us (25.5 / 2.6 / 4.0) |
+
+Wake-up and standby current meet their limits at every crossing. Power-up misses 10 us at three crossings, each on vbp. In a scratch run of the settle deck at slow_n_fast_p that saved vbp, vbp stood 2.7 mV above its final value 6 us after the supply began to rise and then moved only as fast as its filter lets it (2.5 mV at 10 us, 1.6 mV at 30 us, 0.7 mV at 60 us), so the fast start had released it that far from its final value. Why the sense reads that line as ready 2.7 mV early at this crossing was not analysed further. The miss is listed in signoff/pending. At every crossing THD is back within 1 dB by 8 us, because the THD window needs far less than the 1 mV of the power-up rule.

@@ -178,3 +178,7 @@ The first clean-clone CI run with the fast start drawn (revision 8474be6) took 1
 ## Converter holds that open partway down an edge
 
 With the clock's edges at 2.5 ns, the clean-clone CI run of revision e06b427 ended the start-up search at ss_hot on code 3 against its own best dwell, code 0 (2.2 dB of HD2 lost), though the search's arithmetic put through the same dwells ends on code 0 with each of 200 other dither seeds. The first hold of the bench's converter opened at three quarters of the swing, about 0.6 ns into the falling edge and over about 0.4 ns of it, so the instant that it sampled followed wherever ngspice's time steps fell across that stretch. A few tenths of a nanosecond on the tone's slope of about 10 mV/ns is a few millivolts, against about 0.1 mV of HD2 there. One change at a time on a copy at ss_hot: 0.2 ns edges ended on code 0, a code wait of 128 clocks ended on code 2, the pause in code 12's dwell in place of code 7's ended on code 3, and 1 ns edges ended on code 1. The first hold now opens within the first 20 mV of the fall, next to the edge's breakpoint, where ngspice always places a time point. With 2.5 ns edges the search then ends on code 0 at ss_hot (512 s of processor time, against 540 s in the CI run) and on code 7 against its dwell's code 8 at tt, where 60% of 200 other dither seeds end within one code (start-up bench on the extracted macro, outside CI, three runs side by side). A cosimulation test reads a ramp of 40 LSB a clock with 0.2 ns and 2.5 ns edges and fails on the old hold. A dwell of 64 samples with the tone at 9/64 of the clock cut each corner by about 60 s but ended 3 codes from its own best dwell at tt, so the dwell stays at 128 samples.
+
+## Fast start: both senses held at busy
+
+`make sense_stuck` applies tests/cases/sense_stuck_busy.patch to a copy, which holds both sense outputs at busy until the bypasses are released, as senses that never trip would leave them, and runs the wake-up bench on the copy's schematic at the four corners. Only the timer can then release the bypasses. On revision 6aa1f12 with that patch it released them 7.97, 7.22, 9.15 and 8.44 us after en at tt, ss_cold, ss_hot and ff_hot, that is 2.2 to 4.2 us after the reference arrived 5 us after en, and THD came within 1 dB of its settled value 8.8, 7.2, 8.8 and 7.2 us after en, inside the wake-up row's 10 us at every corner. The first version of the patch tied the reset switches' gates to the rails for good, and once the parks at ready were added it no longer applied; the patch now holds the outputs busy through the release signals, so that after release the parks set them as in the product.
