@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the lecture-note formulas and the kit's binned model parameters, and reported the faults below, each with its failing case. A second reading of the plan against the specification added S1 and S2. The first cut was then reviewed from its netlists and waveforms (D1 to D7), the plan as changed after that review once more (E1 to E5), and the cascode-steered DAC with its vcas line once it was drawn (F1 and F2), by a reviewer who had no part in it and worked from scratch simulations of the extracted core. The landing of the start-up search, its benches and its flow was read by one more reviewer with no part in it, who worked from the sources, the recorded logs and Icarus testbenches of its own, including an exact reference of the squaring and comparison (G1 to G3). The plan's sections on the macro and on a later power-down mode were read by one more reviewer with no part in them, by hand against the built netlists (H1 to H5). The last column names the test or run that covers each case now, and says so where none does yet. Figures in rows R1 to G3 come from `make signoff` on revision 319aa5f, with the core extracted and the bias a schematic with 40 pF filters, unless a row names another run; the datasheet gives every figure again from the run on the whole extracted macro. Figures in rows H1 to H5 come from that run.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand from the lecture-note formulas and the kit's binned model parameters, and reported the faults below, each with its failing case. A second reading of the plan against the specification added S1 and S2. The first cut was then reviewed from its netlists and waveforms (D1 to D7), the plan as changed after that review once more (E1 to E5), and the cascode-steered DAC with its vcas line once it was drawn (F1 and F2), by a reviewer who had no part in it and worked from scratch simulations of the extracted core. The landing of the start-up search, its benches and its flow was read by one more reviewer with no part in it, who worked from the sources, the recorded logs and Icarus testbenches of its own, including an exact reference of the squaring and comparison (G1 to G3). The plan's sections on the macro and on a later power-down mode were read by one more reviewer with no part in them, by hand against the built netlists (H1 to H5). The last column names the test or run that covers each case now, and says so where none does yet. Figures in rows R1 to G3 come from `make signoff` on revision 319aa5f, with the core extracted and the bias a schematic with 40 pF filters, unless a row names another run; the datasheet gives every figure again from the run on the whole extracted macro. In rows H1 to J6 the last column names the run of each figure.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - F2
      - The bias lines take longer to settle after power-up than the 0.4 ms that the block document gave: p is within 1 mV after 0.48 ms (ff_hot) to 0.75 ms (ss_hot), and at 0.4 ms at ss_hot out is still 7.3 mV (2.1 codes) low. This predates the DAC change.
      - low
-     - The documents state 0.8 ms, and the start-up search must wait that long after power-up (about 64k cycles at 80 MHz) before it ranks codes.
-     - Settle bench at the four corners: vbp, vbn and vcas stay within 1 mV of their final values after 0.47 ms (ff_hot) to 0.74 ms (ss_hot), held by the project row bias_ready at 0.8 ms, under the search's power-up wait of 65536 clocks (0.82 ms).
+     - The fast start (H3) bypasses the filters after power-up, and row bias_ready holds the lines within 10 us, inside the search's 12.8 us power-up wait.
+     - Settle bench at four corners: 4.6 to 7.2 us (clean-clone CI run of revision 078b90f).
    * - G1
      - The trim pins were registered straight into trim, which drives the DAC. A change from 7 to 8 with bits 2 to 0 arriving 0.1 ns before a clock edge and bit 3 0.1 ns after it held code 0 for a whole clock, and a pin edge could leave a trim register metastable.
      - low
@@ -146,17 +146,17 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - With en low, grounding iref burns the chip's 10 uA reference, so the supply current in power-down is at least 10 uA at every corner.
      - high
      - The chip's reference is turned off by the same en. The supply-current rows count the macro's vdd pin with the bench's reference off, and the datasheet says what flows if it stays on.
-     - Standby bench at every corner, with en low and the reference off, in at 0.05, 0.25 and 0.45 V and with the tone: rows standby_current_typical (1 uA at tt) and standby_current (5 uA), {H1_RUN}.
+     - Standby bench at every corner, with en low and the reference off, in at 0.05, 0.25 and 0.45 V and with the tone: rows standby_current_typical (1 uA at tt) and standby_current (5 uA), 0.0053 uA at tt and at most 0.40 uA (ff_hot) in the clean-clone CI run of revision 078b90f. The datasheet's Power-down and wake-up section gives what flows if the reference stays on.
    * - H2
      - A power-down that breaks a search restarts it, and a restarted search runs through the whole sweep (3.8 to 9.7 dB off the held figure for 3.3 ms), so bursts shorter than a search never end one.
      - high
      - A power-down pauses the search: a comparison in progress finishes, the dwell in progress is dropped, and after en rises the logic waits WAKE_WAIT clocks (1024, 12.8 us), clears its sums and dwells again on the same code. The best code, its metric, the code index and a held result survive. Wake-up is judged at a held code.
-     - The Icarus functional testbench pauses at clocks 40 and 200 of a wait, in mid-dwell and on a dwell's last clock, with the best code before, at and after the paused code and at code 0, and in bursts just shorter and just longer than one code; the planted fault search_pause_drops_comparison is caught there. The start-up bench carries one power-down in code 7's dwell at every corner ({H2_RUN}).
+     - The Icarus functional testbench pauses at clocks 40 and 200 of a wait, in mid-dwell and on a dwell's last clock, with the best code before, at and after the paused code and at code 0, and in bursts just shorter and just longer than one code; the planted fault search_pause_drops_comparison is caught there. The start-up bench carries one power-down in code 7's dwell at every corner. In the clean-clone CI run of revision 078b90f code 7 dwelt again 4.82 us after en rose at every corner, with the bench's wake wait of 384 clocks (4.8 us), and the row startup_code was met (1 code at tt, 0 at the other corners).
    * - H3
      - A fast start limited by the 10 uA reference leaves vbp 1.2 V away after a timed 3 us pulse at ss_cold, and the rest settles through the filter.
      - medium
      - The bypasses are released on a sensed condition, the charging current of each line below about 3% of its current, and both lines are pre-charged to near their levels as soon as en rises, so that the reference only charges the rest. The fast start starts from the reference being present, which the pre-charge's detector tells, as well as from en and the supply.
-     - Wake-up bench at every corner with the reference 5 us after en (row wakeup, 10 us), settle bench from the supply ramp (row bias_ready, 10 us), {H3_RUN}.
+     - Wake-up bench at every corner with the reference 5 us after en (row wakeup, 10 us), settle bench from the supply ramp (row bias_ready, 10 us). In the clean-clone CI run of revision 078b90f wake-up took 7.2 to 8.8 us and the lines settled in 4.6 to 7.2 us at the four corners. At three crossings outside CI vbp settles later than 10 us (crossings document, revision 6aa1f12), which is listed in signoff/pending (crossing_power_up).
    * - H4
      - A power-down pull-up on the filtered side of vbp leaks 4 to 10 nA at ff_hot into about 1.7 MOhm, lifting vbp by 7 to 17 mV.
      - medium
@@ -171,27 +171,27 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The power-down rows as first planned (several wake-up runs a corner, each against a settled reference behind the filters' 35 to 42 us) would not fit in CI.
      - high
      - The wake-up bench takes its settled value from a transient started at the en-high operating point in the same deck, and its wake run covers 14 us. The supply current comes from short transients, the pause cases run in Icarus with planted metrics, and one en pulse rides in the start-up bench's existing run.
-     - {J1_RUN}
+     - Wake-up, standby and settle benches at the four corners in CI. The clean-clone CI run of revision 078b90f took 119.4 minutes of processor time against the 120 that CI allows, which signoff/pending lists (ci_processor_time).
    * - J2
      - Pulling out to vss in power-down would turn M_N1 on, because p is then held by M_P1 alone at in plus a leakage V_SG: 30 to 60 uA at tt and up to 0.25 mA at ff_hot with in at 0.45 V.
      - high
      - out floats in power-down. Nothing in the macro pulls it.
-     - Standby bench, which prints V(p), out and the current of an M_N1 replica on the buffer's own p and out beside the supply current, with in at 0.05, 0.25 and 0.45 V and with the tone ({J2_RUN}).
+     - Standby bench, which prints V(p), out and the current of an M_N1 replica on the buffer's own p and out beside the supply current, with in at 0.05, 0.25 and 0.45 V and with the tone. In the clean-clone CI run of revision 078b90f the replica carried at most 0.0023 uA (ff_hot).
    * - J3
      - A 1% sensed opening cannot be resolved by a pair of the macro's unit devices, whose spread is 2.5 to 3% (sigma), and a slow reference defeats a sense that trips too early.
      - medium
      - The senses compare current copies on each side of a bypass whose on-resistance carries the charging current, with 16/16 um NMOS and 12/12 um PMOS pairs and long mirrors, and trip near 3%. The release waits for both lines and for the reference, and a timer releases both bypasses at the latest about 3 to 4 us after the reference arrives. The datasheet states the slowest reference ramp that the wake-up row covers.
-     - Sense check in signoff/scoria_blocks.toml over 30 fixed seeds at tt (rows sense_trip_vbn and sense_trip_vbp, 1% to 5%), {J3_RUN}; ``make sense_stuck`` holds both senses at busy on a patched copy and runs the wake-up bench, in which the timer opens both bypasses and the wake-up row holds (design notes).
+     - Sense check in signoff/scoria_blocks.toml over 30 fixed seeds at tt (rows sense_trip_vbn and sense_trip_vbp, 1% to 5%), 1.49 to 3.95% and 1.93 to 4.09% in the clean-clone CI run of revision 078b90f; ``make sense_stuck`` holds both senses at busy on a patched copy and runs the wake-up bench, in which the timer opens both bypasses and the wake-up row holds (design notes).
    * - J4
      - Resuming a paused search through its wait would score the dropped partial dwell as code k-1 and make it the best, and resuming straight into the dwell would lose code k-1's comparison if en fell during it.
      - medium
      - A comparison in progress finishes before the pause, and after the wake wait the logic clears its sums and dwells again on code k without a second comparison.
-     - Icarus functional testbench, pause at clock 40 of a wait with the best code just before the paused one (the planted fault search_pause_drops_comparison fails there), and the start-up bench's paused code, which dwells again 6.42 us after en rises with a wake wait of 512 clocks.
+     - Icarus functional testbench, pause at clock 40 of a wait with the best code just before the paused one (the planted fault search_pause_drops_comparison fails there), and the start-up bench's paused code, which dwelt again 4.82 us after en rose with a wake wait of 384 clocks in the clean-clone CI run of revision 078b90f.
    * - J5
      - The macro had 205 um2 left under its 30,000 um2 row, and the power-down devices need about 400 um2.
      - low
      - The small devices sit under five MIM squares of the row above the core and the sense pairs and mirrors under three more, all leaving on metal2. The NMOS sense pair, 35 um wide with its ring, sits in the free corner at the top right, and the outline grew by 1.48 um to the right.
-     - Macro configuration (DRC, LVS, lef, macro_area): {J5_RUN}.
+     - Macro configuration (DRC, LVS, lef, macro_area). In the clean-clone CI run of revision 078b90f DRC found no violation, LVS matched 266 devices and 10 ports, the LEF check passed and the area was 29,960 um2.
    * - J6
      - The LEF's pins carried no direction or use, and no grid can reach the supply pins from above, because metal4 is obstructed over the whole macro and vdd and vss are metal3 plates that meet only the left and bottom edges.
      - medium

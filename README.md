@@ -24,7 +24,7 @@ With en low the bias lines are pulled to their rails on the diode side of each f
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (which builds everything and runs `signoff run` on every configuration in signoff/) on revision 5788355 of 2026-12-25, the same run as the datasheet's. The whole macro, the core and the bias, is the extracted layout with wiring capacitance, and only the reference follower of the comparison row is a schematic. In that run signoff/scoria_buffer.toml, signoff/scoria_macro.toml and signoff/scoria_blocks.toml end in SIGNOFF PASS, and signoff/scoria_crossing.toml ends in SIGNOFF OPEN, because its headroom row stands unmet in [signoff/pending](signoff/pending) after three recorded attempts.
+Every figure below comes from one clean-clone run of `.ci/run` (which builds everything and runs `signoff run` on every configuration in signoff/) on revision 5788355 of 2026-12-25, the same run as the datasheet's, except the power-up and macro area rows, which come from the clean-clone run of revision 078b90f with the fast start and the power-down cell. The whole macro, the core and the bias, is the extracted layout with wiring capacitance, and only the reference follower of the comparison row is a schematic. In that run signoff/scoria_buffer.toml, signoff/scoria_macro.toml and signoff/scoria_blocks.toml end in SIGNOFF PASS, and signoff/scoria_crossing.toml ends in SIGNOFF OPEN, because its headroom row stands unmet in [signoff/pending](signoff/pending) after three recorded attempts.
 
 | Row | Limit | Worst figure | Where | Source |
 | --- | --- | --- | --- | --- |
@@ -44,14 +44,14 @@ Every figure below comes from one clean-clone run of `.ci/run` (which builds eve
 | Setup and hold slack at 80 MHz, 5% derate | at least 0 ns | +2.33 ns and +0.08 ns | slow and fast corners | routed search logic, OpenROAD flow |
 | Routing violations | none | 0 | | routed search logic |
 | Start-up search against its own best dwell (project row) | within 1 code | 0 codes | every corner | extracted macro with the search logic |
-| Bias lines within 1 mV after power-up (project row) | at most 0.8 ms | 0.34 ms | ss_hot | extracted macro |
+| Bias lines within 1 mV after power-up (project row) | at most 10 us | 7.2 us | ss_hot | extracted macro |
 | Headroom, least V_DS - V_Dsat (project row) | at least 0.1 V | 0.104 V | ss_cold, DAC unit at the crest | extracted macro |
 | Trim minimum inside the range (project row) | at least 2 codes from an end | 7 codes | tt | extracted macro |
 | THD at 10 MHz after trim (stretch) | at most -55 dB | -66.3 dB | tt | extracted macro |
 | THD at 50 MHz after trim (stretch) | at most -45 dB | -45.1 dB | ss_cold | extracted macro |
-| Macro area (project row) | at most 30,000 um2 | 29,795 um2 | | layout |
+| Macro area (project row) | at most 30,000 um2 | 29,960 um2 | | layout |
 
-The macro is clean in DRC (KLayout and Magic), matches circuits/scoria_buffer.spice in LVS, and its LEF abstract passes signoff's check. Noise stays under half its limit at every corner with the smaller filters (16.4 pF a line, chosen in the datasheet's filter study). At slow N with fast P, 85 C and 1.7 V, a crossing that signoff/scoria_crossing.toml holds in CI, THD after trim meets -48 dB by only 0.09 dB (-48.09 dB, against -49.7 dB with the 40 pF filters before the macro) and M_N2 keeps only 6.5 mV of headroom at the trough at code 0. That row and the DAC's steering switches, which leave saturation at the slow crest, are listed in signoff/pending. The typical THD-against-code curve is flat (1.0 dB over all codes), flatter than the start-up search can rank with a 10-bit converter, so at tt the search returns one of several codes within a fraction of a dB of the best; the datasheet gives the search's resolution, and signoff/pending says how the logic bench judges it.
+The macro is clean in DRC (KLayout and Magic), matches circuits/scoria_buffer.spice in LVS, and its LEF abstract passes signoff's check. Noise stays under half its limit at every corner with the smaller filters (16.4 pF a line, chosen in the datasheet's filter study). At slow N with fast P, 85 C and 1.7 V, a crossing that signoff/scoria_crossing.toml holds in CI, THD after trim meets -48 dB by only 0.09 dB (-48.09 dB, against -49.7 dB with the 40 pF filters before the macro) and M_N2 keeps only 6.5 mV of headroom at the trough at code 0. That THD holds with high-resistance, high-capacitance passives at the best code of the sweep and without mismatch. With typical or low passives, at the next code down (which the start-up search sometimes returns there), or with mismatch, THD misses -48 dB there. That row and the DAC's steering switches, which leave saturation at the slow crest, are listed in signoff/pending. The typical THD-against-code curve is flat (1.0 dB over all codes), flatter than the start-up search can rank with a 10-bit converter, so at tt the search returns one of several codes within a fraction of a dB of the best; the datasheet gives the search's resolution, and signoff/pending says how the logic bench judges it.
 
 CI runs on a machine with 8 cores here, and a later machine may have only 2. `make test` runs the sign-off configurations three jobs at a time. The clean-clone run of `.ci/run` on revision 8ef8460, whose table of rows equals the run above, took 31 minutes of wall time and 108.0 minutes of processor time (`/usr/bin/time`, 103.3 minutes of user and 4.7 of system time), within the 120 minutes that CI allows. With every job side by side on the 8 cores the same work took 117.5 minutes (revision 5788355) and 133.2 minutes (revision 41770ed, the same figures again), so the processor time of one run varies with the machine's load by 10% or more. The last clean-clone run, on revision 41d80bc with the same figures, took 36 minutes of wall time and 120.9 minutes of processor time (115.5 user and 5.3 system), 0.9 minutes over the 120 minutes that CI allows, so the run has no margin left for that spread. Most of it is the four whole-circuit start-up runs (10 to 12 minutes each), the trim sweeps at four corners, the logic bench around the model and the OpenROAD flow. The first run on the macro took 238 minutes of processor time before the start-up bench was cut (design notes, "Start-up bench on the macro").
 

@@ -39,7 +39,7 @@ The 8 uA DAC unit is two PMOS elements. With 4 uA elements the 20 uA vbp branch 
 
 ## Bias filters
 
-Each line has its own filter. The resistor is 20 strips of sky130_fd_pr__res_high_po_0p35 at L = 100 um in series, 2.01 MOhm at tt. The capacitor is 9 sky130_fd_pr__cap_mim_m3_1 squares of 30 um (16.4 pF at tt), the count that lets the macro fit within 30,000 um2 (see the datasheet's Bias filters section). The vbn capacitor has its bottom plate on vss and the vbp capacitor has its bottom plate on vdd, so each holds the gate-source voltage of its own mirror. The time constant is about 33 us. In the settle bench of the sign-off run, on the extracted macro, the slowest bias line came within 1 mV of its final level 0.22 ms (ff_hot) to 0.34 ms (ss_hot) after the supply rose, so you must allow 0.4 ms after power-up before you rank trim codes. The vcas line has two MIM squares of 30 um to vdd for the gate charge that moves at a code change. In scratch transients of the extracted core (design review, F2), a code change stepped vcas up by 50 to 68 mV, and it was back within 1 mV in about 1 us.
+Each line has its own filter. The resistor is 20 strips of sky130_fd_pr__res_high_po_0p35 at L = 100 um in series, 2.01 MOhm at tt. The capacitor is 9 sky130_fd_pr__cap_mim_m3_1 squares of 30 um (16.4 pF at tt), the count that lets the macro fit within 30,000 um2 (see the datasheet's Bias filters section). The vbn capacitor has its bottom plate on vss and the vbp capacitor has its bottom plate on vdd, so each holds the gate-source voltage of its own mirror. The time constant is about 33 us. Through the filters alone the lines would take a few hundred microseconds to settle after power-up, so the fast start (described in the power-down and fast start document) bypasses each filter until its line is up. In the settle bench of the clean-clone CI run of revision 078b90f, on the extracted macro, the slowest bias line came within 1 mV of its final level 4.6 us (ss_cold) to 7.2 us (ss_hot) after the supply rose, so you must allow 10 us after power-up at the sign-off corners before you rank trim codes, and 60 us at the crossings that the datasheet's Power-up section names. The vcas line has two MIM squares of 30 um to vdd for the gate charge that moves at a code change. In scratch transients of the extracted core (design review, F2), a code change stepped vcas up by 50 to 68 mV, and it was back within 1 mV in about 1 us.
 
 res_xhigh_po is not used, because ngspice loses its temperature coefficient. The res_high_po strips do make thermal noise in ngspice, and two rows of the configuration hold that.
 

@@ -42,8 +42,20 @@ A supply that rises with en high takes the same path, because every state node o
 
 ## Checks
 
-{{CHECKS}}
+The senses are checked on their own schematic by signoff/scoria_blocks.toml, and the blocks in the whole extracted macro by signoff/scoria_buffer.toml, both in CI. The figures come from the clean-clone CI run of revision 078b90f.
+
+| Check | Bench and view | Limit | Figure |
+| --- | --- | --- | --- |
+| vbn sense trip, 30 fixed mismatch seeds at tt (sense_trip_vbn) | sense_check, schematic | 1 to 5% of iref | 1.49 to 3.95% |
+| vbp sense trip, the same seeds (sense_trip_vbp) | sense_check, schematic | 1 to 5% of the branch current | 1.93 to 4.09% |
+| Supply current with en low and the reference off, tt (standby_current_typical) | standby, extracted macro | at most 1 uA | 0.0053 uA |
+| The same at every corner (standby_current) | standby, extracted macro | at most 5 uA | 0.40 uA (ff_hot) |
+| Wake-up with the reference 5 us after en (wakeup) | wakeup, extracted macro | at most 10 us | 7.2 to 8.8 us |
+| Bias lines within 1 mV after the supply rises (bias_ready) | settle, extracted macro | at most 10 us | 4.6 to 7.2 us |
+| Planted fault: the en buffer's outputs swapped, in the schematic and the layout script | standby at tt, extracted macro | caught | 279 uA at tt |
+
+Two runs lie outside CI. `make sense_stuck` holds both senses at busy on a patched copy, and the timer alone released the bypasses in time at every corner (design notes, "Fast start: both senses held at busy", revision 6aa1f12). `make crossings` runs the wake-up, standby and settle benches at five more crossings, where wake-up and standby meet their rows and power-up misses 10 us at three crossings on vbp (crossings document, revision 6aa1f12). That miss is listed in signoff/pending.
 
 ## Not covered
 
-The sense's trip point is held over mismatch at tt only; at the corners its spread moves with the bypasses' on-resistance and the sense devices' gm/I, which the wake-up and settle benches cover by their own rows. A reference that ramps up slowly can trip the senses before its current is complete, and the rest of the line then settles through the filter; the datasheet gives the slowest ramp that the wake-up row covers. Substrate coupling and the sense devices' flicker were not simulated.
+The sense's trip point is held over mismatch at tt only; at the corners its spread moves with the bypasses' on-resistance and the sense devices' gm/I, which the wake-up and settle benches cover by their own rows. A reference that ramps up slowly can trip the senses before its current is complete, and the rest of the line then settles through the filter; the wake-up row covers only a reference that rises in 20 ns, and slower ramps were not simulated. Substrate coupling and the sense devices' flicker were not simulated.

@@ -26,7 +26,7 @@ All figures below come from `make crossings` on the extracted macro at revision 
 
 ## Misses
 
-Slow N with fast P, hot and at 1.7 V, is the crossing where a block stops working as intended. Both level shifts pull out down there, so out reaches 0.10 V at the trough at code 0 and M_N2 keeps only 7 mV of V_DS above V_Dsat (35 mV at code 8). THD at the nominal code is -44.7 dB, above the specification's -48 dB, and the trim recovers it: code 15 raises out by 54 mV and gives -48.1 dB, which meets the limit after trim by 0.1 dB. With the 40 pF filters of the bias before the macro the same code gave -49.7 dB. The smaller vbn filter lets more of out reach M_N2's gate, and the in-phase HD2 grew with it, as the datasheet's filter study shows at ff_hot. Three attempts to raise the trough are recorded in the design notes. Each one takes the room from the crest at ss_cold and at fast N with slow P, because the PMOS level shift's spread over the corners, the swing and the two current sources fill the 1.7 V supply. This crossing is held in CI by signoff/scoria_crossing.toml on the extracted macro (6.5 mV at the trough at code 0, -48.09 dB after trim), whose headroom row is listed in signoff/pending.
+Slow N with fast P, hot and at 1.7 V, is the crossing where a block stops working as intended. Both level shifts pull out down there, so out reaches 0.10 V at the trough at code 0 and M_N2 keeps only 7 mV of V_DS above V_Dsat (35 mV at code 8). THD at the nominal code is -44.7 dB, above the specification's -48 dB, and the trim recovers it: code 15 raises out by 54 mV and gives -48.1 dB, which meets the limit after trim by 0.1 dB. This holds with high-resistance, high-capacitance passives at the best code of the sweep and without mismatch. With typical or low passives, at the next code down (which the start-up search sometimes returns there), or with mismatch, THD misses -48 dB there. With the 40 pF filters of the bias before the macro the same code gave -49.7 dB. The smaller vbn filter lets more of out reach M_N2's gate, and the in-phase HD2 grew with it, as the datasheet's filter study shows at ff_hot. Three attempts to raise the trough are recorded in the design notes. Each one takes the room from the crest at ss_cold and at fast N with slow P, because the PMOS level shift's spread over the corners, the swing and the two current sources fill the 1.7 V supply. This crossing is held in CI by signoff/scoria_crossing.toml on the extracted macro (6.5 mV at the trough at code 0, -48.09 dB after trim), whose headroom row is listed in signoff/pending.
 
 Two more crossings miss the 0.1 V rule at one end of the code range, though THD after trim meets the specification at both. Fast and hot at 1.7 V leaves M_N2 0.092 V at the trough at code 0, the code that is furthest from its best code (15). Fast N with slow P, cold, leaves the DAC's unit sources 0.080 V at the crest at code 15, the code furthest from its best code (0), and there the conducting cascode switches are 0.138 V into triode. Both are listed in signoff/pending.
 

@@ -6,9 +6,9 @@ Unless a line says otherwise, every figure here comes from the sign-off run of r
 
 ## Quick start
 
-1. Supply vdd (1.7 to 1.9 V) and feed 10 uA into iref. The bias lines settle within 1 mV of their final values 0.22 to 0.34 ms after the supply rises (settle bench on the extracted macro, four corners). Wait 0.4 ms before you rely on the buffer. The start-up trim search waits 0.82 ms on its own, which covers this.
+1. Supply vdd (1.7 to 1.9 V), feed 10 uA into iref and hold en high. The fast start brings the bias lines within 1 mV of their final values 4.6 to 7.2 us after the supply rises (settle bench on the extracted macro, four sign-off corners, clean-clone CI run of revision 078b90f). Wait 10 us before you rely on the buffer at the sign-off corners, and 60 us if your part may see slow N with fast P or the other crossings that the Power-up section names. The start-up trim search's power-up wait of 1024 clocks (12.8 us at 80 MHz) covers the four sign-off corners but not those crossings.
 2. Drive in at 0.25 V common mode, up to 400 mVpp, from a source of about 2 kOhm, and load out with the converter's sampling switch and its 1 pF.
-3. Choose the trim code. Either drive trim3 to trim0 yourself (code 8 is nominal), or let the start-up trim search choose. To use the search, run `scoria_trim_search` on the converter's 80 MHz sample clock with its 10-bit samples, hold its search pin high, and apply the calibration tone (65/512 of the clock, 10.156 MHz at 80 MHz, 400 mVpp at 0.25 V) until done rises, about 4.15 ms after reset is released. Its trim outputs drive the trim pins.
+3. Choose the trim code. Either drive trim3 to trim0 yourself (code 8 is nominal), or let the start-up trim search choose. To use the search, run `scoria_trim_search` on the converter's 80 MHz sample clock with its 10-bit samples, hold its search pin high, and apply the calibration tone (65/512 of the clock, 10.156 MHz at 80 MHz, 400 mVpp at 0.25 V) until done rises, 267,365 clocks (3.342 ms at 80 MHz) after reset is released. Its trim outputs drive the trim pins.
 
 ## Ports
 
@@ -28,13 +28,13 @@ Unless a line says otherwise, every figure here comes from the sign-off run of r
 
 | Figure | Value |
 | --- | --- |
-| Outline (LEF SIZE) | 187.955 x 158.200 um |
-| Area, bounding box of the GDS | 29,795 um2 (project row macro_area, at most 30,000 um2) |
+| Outline (LEF SIZE) | 189.435 x 158.200 um |
+| Area, bounding box of the GDS | 29,960 um2 (project row macro_area, at most 30,000 um2) |
 | DRC, KLayout and Magic | no violation |
-| LVS | 197 devices and 9 ports match |
-| Wiring capacitance extracted | 2650 fF, no wire resistance |
+| LVS | 266 devices and 10 ports match |
+| Wiring capacitance extracted | 3645 fF, no wire resistance |
 
-These figures come from signoff/scoria_macro.toml in the sign-off run. The GDS reaches 0.385 um further right than the LEF outline, because the resistors' rpm implant extends past the last metal, so the bounding box is slightly larger than the LEF's width times its height. netgen merges parallel devices before it counts, so it sees 197 devices. The extracted netlist itself keeps every device of the schematic as its own instance (M_N2's 50 fingers, M_N1's 40 and M_P1's 9, every bias device, the 40 resistor strips and the 20 MIM squares), so the 30 mismatch samples of the tran bench draw every bias device too.
+The outline is the LEF's SIZE, and the other figures come from signoff/scoria_macro.toml in the clean-clone CI run of revision 078b90f. The GDS's bounding box is 189.380 um wide, 0.055 um narrower than the LEF's SIZE, so the area row's 29,960 um2 lies slightly below the LEF's width times its height (29,969 um2). netgen merges parallel devices before it counts, so it sees 266 devices. The extracted netlist itself keeps every device of the schematic as its own instance (M_N2's 50 fingers, M_N1's 40 and M_P1's 9, every bias device, the 40 resistor strips and the 20 MIM squares), so the 30 mismatch samples of the tran bench draw every bias device too.
 
 ### Floorplan
 
@@ -54,7 +54,7 @@ The picture is made by doc/layout_png.py (`make layout_png`) from build/layout/s
 
 ### Pins and LEF
 
-The LEF is CLASS BLOCK. Each pin is the whole connected metal of its label, and every other shape is an obstruction. The vdd and vss pins are therefore MIM bottom plates on metal3, so a supply strap can land anywhere on them. The LEF's ORIGIN is 16.340 2.500, and the positions below are measured from the macro's lower-left corner.
+The LEF is CLASS BLOCK. Each pin is the whole connected metal of its label, and every other shape is an obstruction. The vdd and vss pins are therefore MIM bottom plates on metal3, which meet only the macro's top and left edges (vdd) and its bottom edge (vss). Metal4 is obstructed over almost the whole macro, so the straps of a chip's power grid cannot reach these plates from above. Supply metal that a grid can reach is not built yet, and signoff/pending lists it (review_j6_power_grid). Until then, connect vdd and vss at the plates' edges on metal3. The LEF's ORIGIN is 16.340 2.500, and the positions below are measured from the macro's lower-left corner.
 
 | Pin | Side | Metal | x (um) | y (um) |
 | --- | --- | --- | --- | --- |
@@ -65,10 +65,11 @@ The LEF is CLASS BLOCK. Each pin is the whole connected metal of its label, and 
 | trim2 | bottom | metal3 | 29.590 to 29.890 | 0 to 7.460 |
 | trim1 | bottom | metal3 | 33.490 to 33.790 | 0 to 7.460 |
 | trim0 | bottom | metal3 | 37.390 to 37.690 | 0 to 7.460 |
-| vdd | top and left | metal3 | 0 to 91.960 | 65.600 to 158.200 |
-| vss | bottom | metal3 | 93.160 to 154.280 | 0 to 126.720 |
+| en | top | metal2 | 31.910 to 32.170 | 126.410 to 158.200 |
+| vdd | top and left | metal3 | 0 to 61.260 | 115.915 to 158.200 |
+| vss | bottom | metal3 | 93.160 to 154.280 | 0 to 99.830 |
 
-in and out run in from the left edge across the array on metal4. iref is a metal2 strip along the bottom edge, from the mirror to the resistor column. The trim pins leave the core's bottom edge on metal3.
+in and out run in from the left edge across the array on metal4. iref is a metal2 strip along the bottom edge, from the mirror to the resistor column. The trim pins leave the core's bottom edge on metal3, and en runs down from the top edge on metal2 to the start-up cell.
 
 ## Changes from the 0.35 um original
 
@@ -83,7 +84,7 @@ in and out run in from the left edge across the array on metal4. iref is a metal
 
 ## Every row at every corner
 
-Each figure of the sign-off run, worst over its runs at that corner (the mismatch row over its 30 seeds). E marks the extracted macro, core and bias together. S marks a schematic (the NMOS follower that the improvement row compares with). M is the Verilog-A model, with the search logic around it in the logic bench, RTL the search logic in Icarus, and L the routed search logic from the OpenROAD flow, which times its own slow and fast corners. The model row compares the model with the extracted macro. Rows at tt alone are set there by the specification or run no transistor corner. The last four rows are the project's own, and the two stretch rows gate nothing. The table is the output of doc/rows_table.py (`make rows`) for the sign-off run. The startup_code row comes from the start-up bench.
+Each figure of the sign-off run, worst over its runs at that corner (the mismatch row over its 30 seeds). E marks the extracted macro, core and bias together. S marks a schematic (the NMOS follower that the improvement row compares with). M is the Verilog-A model, with the search logic around it in the logic bench, RTL the search logic in Icarus, and L the routed search logic from the OpenROAD flow, which times its own slow and fast corners. The model row compares the model with the extracted macro. Rows at tt alone are set there by the specification or run no transistor corner. The last four rows are the project's own, and the two stretch rows gate nothing. The table is the output of doc/rows_table.py (`make rows`) for the sign-off run, except the bias_ready row, which comes from the clean-clone CI run of revision 078b90f with the fast start. The startup_code row comes from the start-up bench. The power-down rows are given under Power-down and wake-up.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -106,7 +107,7 @@ Each figure of the sign-off run, worst over its runs at that corner (the mismatc
 | thd_typical_stretch | at most -55 dB (stretch) | E | -66.31 |  |  |  |
 | thd_50mhz_stretch | at most -45 dB (stretch) | E | -54.95 | -45.14 | -50.56 | -64.23 |
 | startup_code | at most 1 codes | E | 0 | 0 | 0 | 0 |
-| bias_ready | at most 0.8 ms | E | 0.2731 | 0.3259 | 0.3385 | 0.2238 |
+| bias_ready | at most 0.01 ms | E | 0.005403 | 0.00464 | 0.007236 | 0.005615 |
 | headroom | at least 0.1 V | E | 0.1603 | 0.104 | 0.1521 | 0.1156 |
 | trim_centred | at least 2 codes | E | 7 |  |  |  |
 
@@ -138,16 +139,29 @@ From the op bench on the extracted macro at code 8. The least margin is the smal
 
 ## Power-up
 
-From the settle bench, a transient of the extracted macro with the supply and iref rising from 0 in 1 us at code 8. The bias lines sit behind 2.01 MOhm filters into 16.4 pF, so the buffer is ready when they are.
+From the settle bench, a transient of the extracted macro with the supply and iref rising from 0 in 1 us at code 8 and en rising with the supply, in the clean-clone CI run of revision 078b90f. The bias lines sit behind 2.01 MOhm filters into 16.4 pF (about 33 us with the mirror gates), so the fast start holds a bypass across each filter until a sense reads the line's charging current below about 3% of its current, and the buffer is ready when the lines are.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 | --- | --- | --- | --- | --- |
-| vbp within 1 mV | 0.264 ms | 0.318 ms | 0.330 ms | 0.213 ms |
-| vbn within 1 mV | 0.273 ms | 0.326 ms | 0.338 ms | 0.224 ms |
-| vcas within 1 mV | 0.090 ms | 0.096 ms | 0.107 ms | 0.078 ms |
-| Ready (the slowest line) | 0.273 ms | 0.326 ms | 0.338 ms | 0.224 ms |
+| vbp within 1 mV | 3.1 us | 3.4 us | 5.2 us | 3.3 us |
+| vbn within 1 mV | 2.7 us | 3.7 us | 3.5 us | 2.4 us |
+| vcas within 1 mV | 5.4 us | 4.6 us | 7.2 us | 5.6 us |
+| Ready (the slowest line) | 5.4 us | 4.6 us | 7.2 us | 5.6 us |
 
-The project's row bias_ready holds the slowest line under 0.8 ms at every corner. The search's power-up wait of 65536 clocks (0.82 ms at 80 MHz) is more than twice the slowest corner's 0.34 ms.
+The project's row bias_ready holds the slowest line under 10 us at every sign-off corner. The search's power-up wait of 1024 clocks (12.8 us at 80 MHz) is longer than the slowest corner's 7.2 us, so it covers the four sign-off corners. It does not cover three crossings of the specification's ranges, where vbp stays within 1 mV only from 14.5 us (ss_cold_rc_low), 25.5 us (fast_n_slow_p) and 59.3 us (slow_n_fast_p) after the supply rises (crossings document, run on revision 6aa1f12), because the fast start releases vbp a few millivolts from its final value there and the rest settles through the filter. signoff/pending lists that miss (crossing_power_up). If your part may see those crossings, hold the search's reset or set POWER_UP_WAIT so that the first code starts at least 60 us after the supply rises (4800 clocks at 80 MHz).
+
+## Power-down and wake-up
+
+Take en low to power the buffer down, and turn the chip's reference off with it. The bias lines are then pulled to their rails on the diode side of each filter, out floats, and the macro draws only leakage. If the reference stays on, its 10 uA flows to vss through the switch that holds iref down, in addition to the figures below. When en rises, the fast start pre-charges both lines and releases the filters once both lines have arrived, so the buffer wakes within microseconds of the reference arriving. A start-up search that shares en pauses across the power-down (see Start-up trim search).
+
+The figures come from the standby and wake-up benches on the extracted macro at code 8, in the clean-clone CI run of revision 078b90f. Standby is the current into vdd with en low and the reference off, the worst of in at 0.05, 0.25 and 0.45 V and the 400 mVpp tone. Wake-up is the time from en rising until THD at 10 MHz stays within 1 dB of its settled value, in windows of 8 periods, with the reference rising in 20 ns, 5 us after en.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit (project rows) |
+| --- | --- | --- | --- | --- | --- |
+| Standby current | 0.0053 uA | 0.0032 uA | 0.011 uA | 0.40 uA | at most 1 uA at tt and 5 uA at every corner |
+| Wake-up time | 8.8 us | 7.2 us | 8.8 us | 8.0 us | at most 10 us |
+
+With en high and the reference still off, the macro draws 248 to 497 uA over the four corners (354 uA at tt, the standby bench's waiting case in the same run). Only the 20 ns reference edge was run. A reference that ramps up more slowly can trip the senses before its current is complete, and the wake-up time for such a ramp has not been simulated.
 
 ## Currents and power
 
@@ -242,7 +256,7 @@ THD at ff_hot rises by 1.1 dB from 22 to 9 squares and by 1.7 dB from 22 to 6, a
 | 9 | -58.40 dB | -58.28 dB | +11.62e-4 | +0.11e-4 |
 | 6 | -57.79 dB | -57.66 dB | +12.44e-4 | +0.46e-4 |
 
-The macro must fit within 30,000 um2, and the noise row must stay at or below 75 uVrms, half its limit, at every corner. The 22 squares of the earlier design need 44,553 um2 of MIM alone and do not fit. Both smaller sizes fit and meet the noise rule with room to spare, their worst corner being ff_hot (38.8 uVrms with 9 squares, 41.7 uVrms with 6). Of the two, 9 squares keeps 2.9 uVrms less noise and 0.6 dB more THD at ff_hot than 6 squares, and it powers up within 0.33 ms at every corner, against the 0.8 ms of the bias_ready row. The macro is therefore built with 9 squares a line.
+The macro must fit within 30,000 um2, and the noise row must stay at or below 75 uVrms, half its limit, at every corner. The 22 squares of the earlier design need 44,553 um2 of MIM alone and do not fit. Both smaller sizes fit and meet the noise rule with room to spare, their worst corner being ff_hot (38.8 uVrms with 9 squares, 41.7 uVrms with 6). Of the two, 9 squares keeps 2.9 uVrms less noise and 0.6 dB more THD at ff_hot than 6 squares, and it powers up within 0.33 ms at every corner, against the 0.8 ms that the bias_ready row allowed before the fast start. The macro is therefore built with 9 squares a line.
 
 To repeat the study, run `make filter_study`. It copies circuits, benches, scoria and signoff into build/filter_study/squaresN for each size, writes N MIM squares on each line into the copy's bias, and runs the noise, settle and trim benches at the four corners with `signoff sim ... --samples 0 --schematic`. The schematic is used because the drawn layout does not follow the edited copies. The study takes about 5 minutes of wall time on four processes. Note that the trim runs end with a non-zero status at every size, because `--corner` also holds the rows that the configuration keeps to tt at the other corners, so the script judges each run by its figure lines instead.
 
@@ -301,6 +315,7 @@ logic/rtl/scoria_trim_search.sv, module scoria_trim_search, synthesisable System
 | --- | --- | --- |
 | clk | input | the converter's sample clock, 80 MHz |
 | rst_n | input | reset, asserted at once, released through two registers |
+| en | input | the buffer's en, through two registers; low pauses the search, and a low before the power-up wait ends restarts the wait |
 | search | input | 1: the code comes from the search; 0: from trim_pins. Passes two registers. |
 | trim_pins[3:0] | input | the code while search is low; passes two registers and is taken once two samples agree |
 | sample[9:0] | input | the converter's output, offset binary, registered on the rising edge |
@@ -312,10 +327,11 @@ logic/rtl/scoria_trim_search.sv, module scoria_trim_search, synthesisable System
 | SAMPLE_BITS | 10 | converter resolution |
 | PHASE_BITS, TONE_STEP | 9, 65 | calibration tone at 65/512 of the clock (10.156 MHz) |
 | DWELL_LOG2 | 14 | 16384 samples a code |
-| POWER_UP_WAIT | 65536 | clocks from reset release before the first code, 0.82 ms |
+| POWER_UP_WAIT | 1024 | clocks from reset release before the first code, 12.8 us |
 | CODE_WAIT | 256 | clocks after each code change before its samples count, 3.2 us |
+| WAKE_WAIT | 1024 | clocks after en rises before a paused search dwells again, 12.8 us |
 
-With search high, the logic waits POWER_UP_WAIT clocks after reset (once), then applies codes 0 to 15 in turn. For each code it waits CODE_WAIT clocks, then sums 16384 samples against the signs of the cosine and sine at twice the tone, and forms I^2 + Q^2 bit-serially during the next code's wait. It keeps the code with the smallest value, sends a tie to the code nearer 8 (the lower one at equal distance), raises done and holds the result. From reset release a search takes about 331,900 clocks, 4.15 ms. Taking search low hands trim to the pins within three clocks and drops done, and with search low a change of the pins reaches trim within four clocks, with no code between the old and the new one. Taking it high again starts a new search from code 0 without the power-up wait, and a search broken off by the pin or by reset is discarded.
+With search high, the logic waits POWER_UP_WAIT clocks after reset (once), then applies codes 0 to 15 in turn. For each code it waits CODE_WAIT clocks, then sums 16384 samples against the signs of the cosine and sine at twice the tone, and forms I^2 + Q^2 bit-serially during the next code's wait. It keeps the code with the smallest value, sends a tie to the code nearer 8 (the lower one at equal distance), raises done and holds the result. From reset release a search takes POWER_UP_WAIT + 16 x (CODE_WAIT + 16384) clocks, and 101 more for the reset synchroniser, the first code's start and the last code's squaring and comparison, which is 267,365 clocks (3.342 ms at 80 MHz) with the defaults. While en is low the search pauses. A comparison in progress finishes, the dwell in progress is dropped, and after en rises the logic waits WAKE_WAIT clocks and dwells again on the same code, so a pause lengthens the search by at most its own length, WAKE_WAIT and the dropped part of the dwell. Taking search low hands trim to the pins within three clocks and drops done, and with search low a change of the pins reaches trim within four clocks, with no code between the old and the new one. Taking it high again starts a new search from code 0 without the power-up wait, and a search broken off by the pin or by reset is discarded.
 
 **Resolution.** The search ranks codes by their second harmonic, and the 10-bit converter's quantization noise limits how finely. In the logic bench at tt, over 200 other dither seeds, the search's HD2 estimate at the model's best code has a standard deviation of 14.7% of its value at 16384 samples, so two codes are ranked right 19 times in 20 only if their HD2 differs by 2.6 dB. The typical curve is flatter than that (THD within 1.0 dB over all codes on the transistors and 0.7 dB on the model), so at tt every code lies within the resolution and the search returns any of several codes within a fraction of a dB of the best. The model's search returned code 14 against its curve's best code 7. At the slow and fast corners, where the curves are steeper, the search ends closer to the best code. The last line of the start-up bench's table below gives the shares at the product's converter resolution and dwell.
 
@@ -340,4 +356,4 @@ At tt the dwells' HD2 moves by only 0.07 dB over codes 5 to 10, so the row is me
 
 ## Corners and crossings
 
-The four sign-off corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high R and C), ss_hot (1.7 V, 85 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C). Five more crossings are run outside CI with `make crossings` (doc/crossings.md). At slow N with fast P, 85 C and 1.7 V, M_N2 nearly leaves saturation at the trough, and signoff/scoria_crossing.toml holds that crossing in CI on the extracted macro. In the sign-off run THD there is -44.7 dB at code 8, and the best code (15) gives -48.09 dB, which meets the -48 dB limit by 0.09 dB. The least margin is 6.5 mV (M_N2 at the trough, code 0) and misses the configuration's headroom row of 0.1 V, so that configuration ends open rather than passing.
+The four sign-off corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high R and C), ss_hot (1.7 V, 85 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C). Five more crossings are run outside CI with `make crossings` (doc/crossings.md). At slow N with fast P, 85 C and 1.7 V, M_N2 nearly leaves saturation at the trough, and signoff/scoria_crossing.toml holds that crossing in CI on the extracted macro. In the sign-off run THD there is -44.7 dB at code 8, and the best code (15) gives -48.09 dB, which meets the -48 dB limit by 0.09 dB. This holds with high-resistance, high-capacitance passives at the best code of the sweep and without mismatch. With typical or low passives, at the next code down (which the start-up search sometimes returns there), or with mismatch, THD misses -48 dB there. The least margin is 6.5 mV (M_N2 at the trough, code 0) and misses the configuration's headroom row of 0.1 V, so that configuration ends open rather than passing.
